@@ -1,0 +1,124 @@
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan of liptrak was reviewed before design by reading and hand
+calculation, and each finding was checked against the kit's models. A second
+reading of the plan and the specification added three cases (R13 to R15).
+The table below gives each finding with its failing case, its severity, the
+fix and the test or run that covers it. A run named here is a bench of
+signoff/liptrak.toml on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Start-up at tt, 1 us VIN ramp, VREF 1.0 V, 0.1 mA: the amplifier
+       drives the pass device fully on, the output overshoots by 50 mV to
+       300 mV and winds up
+     - blocker
+     - GATE held at VIN until the bias is ready, inrush clamp at about
+       50 mA from a 1:640 replica, anti-windup clamp on the first stage
+     - startup bench at both ramps and both temperature ends, with
+       overshoot_mv and undershoot_mv and the cases at VREF = VIN - 0.35 V
+       and a VREF step. The slow ramp still misses (pending)
+   * - R2
+     - ss, 2.7 V, -40 C: the n and p pairs overlap by only 0.14 V
+     - major
+     - input pairs in weak inversion, tail sources with little headroom,
+       p-pair well on its common source, switch threshold from replicas
+     - ea_gain at ss_cold on a 25 mV grid across the measured handover,
+       with gm1 at each point. Tail currents are not printed
+   * - R3
+     - 20 mA through 0.14 Ohm of strap outside the loop adds 2.6 mV
+     - major
+     - FB is its own pin, and the top level models the strap with the
+       kit's met4 resistor
+     - trim bench prints load_regulation_mv at the pin from 1 mA to 20 mA
+   * - R4
+     - the loop cannot be broken inside the macro
+     - major
+     - FB pin of R3
+     - loop bench breaks the loop between VOUT and FB
+   * - R5
+     - phase margin at 20 mA and -40 C falls to 41 deg to 46 deg
+     - major
+     - second stage at about 60 uA, Rz at minimum width, branch order
+       first stage, Rz, Cc, GATE
+     - loop bench at 0.1, 2 and 20 mA, both temperatures, with
+       gain_margin_db beside the margin
+   * - R6
+     - the dropout condition lies above VIN
+     - major
+     - VREF swept to VIN + 0.1 V, failing value without a crossing, GATE
+       checked at the crossing
+     - dropout bench; ea_gain prints gain_sign with REF at VIN + 0.05 V
+   * - R7
+     - start-up and idle-current benches that fail a good design
+     - major
+     - settle_us from the last exit of the band, clipped at zero, uic runs
+       with real loads, quiet window for the ground current
+     - startup bench at 1 ms; tests of the settle measure in
+       tests/test_measure.py
+   * - R8
+     - PSRR at ss, 2.7 V, 125 C, VREF = 2.35 V is about 37.5 dB
+     - major
+     - pass device sized for gm*ro of 15 or more at 0.35 V headroom
+     - psrr bench prints pass_gm_ro. The row misses at 125 C near dropout
+       (pending)
+   * - R9
+     - the trim solver accepts parts that drift out
+     - minor
+     - corrections above 6 mV, weights outside +-30 % and verify errors
+       above 1.5 mV are rejected
+     - tests/test_trim.py at 5.9 mV and 6.3 mV, an MSB 2 LSB short and a
+       verify step 2 mV off
+   * - R10
+     - the core's gain-spread row could stand unjudged before the layout
+     - minor
+     - the row is locked in the limits of signoff/liptrak.toml and judged
+       on the schematic until the core is drawn
+     - ea_gain bench in every signoff run; the drawn core is pending
+   * - R11
+     - unequal gm of the two pairs
+     - minor
+     - the current switch's mirror ratio equalises gm, not tail current
+     - ea_gain prints gm1_low_us and gm1_high_us
+   * - R12
+     - CPU time of CI
+     - checked
+     - transients with a step of 0.5 us or more
+     - each bench prints run_s, and the CI log gives the whole time
+   * - R13
+     - wiring capacitance on the first stage's output can take the gain
+       margin to 2 dB while the phase margin still reads 66 deg
+     - major
+     - the gain margin has its own row of 6 dB beside the phase margin;
+       the extracted core must be simulated inside the regulator in the
+       loop and load_step benches, including 20 mA at -40 C
+     - gain_margin row of signoff/liptrak.toml on the schematic. The
+       extracted core is not drawn yet (pending)
+   * - R14
+     - a gain dip inside a 0.2 V handover can fall between coarse points
+       of spread_db
+     - major
+     - spread_db takes every point: both end points, a 0.2 V grid and a
+       25 mV grid across the handover found on the light-load grid, at
+       both loads
+     - ea_gain bench
+   * - R15
+     - a top bit of 17 LSB leaves 0.39 mV at the DAC's centre, and a
+       0.5 LSB residual limit rejects such good parts
+     - minor
+     - the solver's residual limit is 0.5 mV absolute
+     - tests/test_trim.py with a 17 LSB top bit midway between codes 15
+       and 16
