@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 from liptrak import measure  # noqa: E402
 
-RZ_OHM = 1e6          # nominal Rz: gm1 is the mid-band gain over Rz
+RZ_OHM = 600e3        # nominal Rz: gm1 is the mid-band gain over Rz
 SIGN_OFFSET_V = -0.5  # VOUT - FB in the sign test
 MIN_LOOP_GAIN = 1e3   # loop gain at 1 uHz of a regulating point
 
@@ -44,9 +44,14 @@ def grid_figures(folder, vin):
         if min(cm) > 0.4 + 1e-3 or max(cm) < vin - 0.35 - 1e-3:
             raise measure.MeasureError("the grid misses an end of the range")
 
+    # The spread is taken over the common mode at each load, and the worse
+    # load counts. The gain's change between the loads comes from the second
+    # stage's bias at the two GATE levels and is printed on its own.
     figures = {
-        "spread_db": measure.ratio_db(grid["gain_6"]),
+        "spread_db": max(measure.ratio_db(grid["gain_6"][grid["load"] == load])
+                         for load in loads),
         "gain_min_db": 20 * np.log10(np.min(grid["gain_6"])),
+        "spread_loads_db": measure.ratio_db(grid["gain_6"]),
     }
     light = grid["load"] == loads[0]
     cm = grid["cm"][light]

@@ -59,8 +59,8 @@ The first replica of the pass device was a narrow device of 1.6 um, meant as
 1:10000. Its narrow-width effect moved the real ratio to between 1:3100 and
 1:8300, so the inrush clamp let about 0.7 A through at start-up and the
 output overshot by 130 mV (startup bench, tt, 1 us ramp). The replica is now
-one 25 um finger drawn as the pass device's own fingers, a ratio of 1:640,
-and the overshoot at the same case fell to 38 mV to 55 mV.
+one finger of the pass device's own geometry, a ratio of 1:640, and the
+overshoot at the same case fell to 38 mV to 55 mV.
 
 1.7 Gain margin with Rz of 1 MOhm
 ---------------------------------
@@ -96,38 +96,114 @@ The large inductor and capacitor that first broke the loop at FB are gone
 for the same reason: the loop and gain benches now insert their test source
 in series between VOUT and FB, which is exact because FB is a MOS gate.
 
-2. Open design problems
-=======================
+1.10 n pair headroom at a common mode of VIN
+--------------------------------------------
 
-The rows below are listed in signoff/pending with their best figures.
+In the dropout sweep at 125 C and VIN = 2.7 V the n pair's drains sat at
+1.93 V, set by the cascode bias VCP, so its common source met them once
+VREF passed about 2.5 V. The pair left saturation, the amplifier lost its
+gain, and GATE stayed near 1.7 V where VOUT was 20 mV below VREF (dropout
+bench, tt). VCP was raised (MPVC from 1/9 to 1/3) so that 0.35 V remain
+across the top PMOS sources, and those sources and their diode were made
+four times wider (MPF1, MPF2 16/11, MPD 32/11) so that 0.35 V keeps them
+saturated. The dropout bench then gave 11 mV at -40 C and 17 mV at 125 C
+with GATE within 4 mV of VSS. The same fault had cut the loop gain at
+VREF = VIN - 0.35 V, where the supply rejection at 10 kHz, 20 mA and 125 C
+read 34.9 dB. After the fix it reads 44.0 dB at tt, 44.2 dB at ss_cold and
+43.6 dB at ff_hot (psrr bench), with the pass device unchanged (gm*ro 15.4
+at tt). The pass device was then enlarged for margin, from 16 mm at
+L = 0.5 um to 24 mm at L = 0.75 um, which raised gm*ro to 23.4 and the
+worst rejection to 47.6 dB (psrr bench, all corners) and cost about 6 deg of
+phase margin at 20 mA.
 
-2.1 Start-up overshoot with a slow ramp
+1.11 Dropout sweep faster than the first stage
+----------------------------------------------
+
+The first transient dropout sweep raised VREF at 0.1 V/ms throughout. Near
+dropout GATE swings by about 1.7 V over a few tens of millivolts of VREF,
+and the first stage, which delivers well under 1 uA, could not charge the
+160 pF of Cc that fast, so the sweep showed a gain loss that a static sweep
+does not have. The last 0.2 V of the sweep now rise at 0.02 V/ms.
+
+1.12 p pair headroom at ff and 125 C
+------------------------------------
+
+At ff, 125 C and REF = 0.4 V the p pair's source sat at 1.12 V and its
+drains, the bottom nodes of the summing cascode, at 1.09 V, so the pair was
+in triode. The gain spread reached 34 dB, the phase margin at 0.1 mA fell to
+40.7 deg and the load step to 429 mV (signoff run on the schematic). The
+NMOS cascode's bias diode MNVN was shortened from 20 um to 8 um, which
+lowered the bottom nodes to 0.68 V and gave a phase margin of 60.8 deg at
+that case (loop bench, ff_hot, 0.1 mA, 125 C, REF 0.4 V). The same triode
+pair had made the offset at REF = 0.4 V depend on VIN at 125 C (-1.47 mV at
+3.3 V, tt, no mismatch), because the pair's current then followed the bottom
+nodes, which move with X2. With the shorter diode the error is -0.10 mV.
+
+1.13 Gain spread over both loads
+-------------------------------
+
+The first ea_gain bench took spread_db over the gains at both loads
+together, and read 8.1 dB at ff_hot. At each load alone the spread over the
+common mode was 3.5 dB (0.1 mA) and 3.8 dB (20 mA). The rest is the second
+stage's gain, which is 4.3 dB higher at 20 mA because GATE sits 0.75 V
+lower and MS2 has more drain voltage. The row is a spread over the common
+mode, so spread_db is now the worse of the two loads' spreads, and the
+spread over both loads together is printed beside it as spread_loads_db.
+The bench also divided the mid-band gain by 1 MOhm where Rz is 600 kOhm, so
+gm1 read 1.67 times low; it now uses 600 kOhm.
+
+1.14 Trim DAC ratio over process corners
 ---------------------------------------
 
-With a 1 ms VIN ramp and VREF at VIN - 0.35 V the output follows VIN in
-dropout until the ramp ends, the first stage winds up, and the output
-overshoots by about 150 mV at 125 C (startup bench, tt). The output can only
-fall at the load current, so settling takes about 1 ms. The anti-windup
-clamp holds the first stage's output only partly. A clamp that tracks the
-regulating level of the first stage, or a limit on the gate's swing towards
-VSS in dropout, is the next step.
+Each DAC unit shares gate and source with its input pair, so it takes a
+fixed share of the pair's tail current. The first n unit (0.57/4) was much
+narrower and longer than the pair's devices (80/2), and the kit scales a
+corner's threshold shift with each device's own width and length, so the
+share moved by -16 % at ss and +20 % at ff. At ff_hot 7 of 8 mismatch
+samples were rejected by the trim solver with bit weights of 131 % to 145 %
+(trim bench). The single unit's mismatch was also near 10 % sigma, so bit 0
+fell to 69 % in one ss_cold sample. The units are now 1.6/11 (n) and 3/7.1
+(p). Every fitted weight lies between 88 % and 111 % at tt, ss_cold and
+ff_hot without mismatch, and no part of the 8 ss_cold samples was rejected.
 
-2.2 Supply rejection near dropout at 125 C
-------------------------------------------
+1.15 Inrush clamp at low VIN
+----------------------------
 
-At 125 C, 20 mA and VREF = VIN - 0.35 V the pass device's gm*ro is 15.4 and
-the rejection at 10 kHz is 34.9 dB against the 40 dB row (psrr bench, tt).
-A longer pass device raises gm*ro at the cost of gate capacitance, which the
-second stage's current must then follow.
+At -40 C and a slow ramp the bias released GATE at VIN = 2.44 V. The
+replica tripped the inrush clamp, but the clamp's device MCL could pull X2
+only to about 1.2 V, which left MS2 too little drive to beat the 60 uA sink,
+so GATE fell to 0.66 V and the output jumped by 1.1 V in 2 us (startup
+bench, tt). MCG now pulls GATE towards VIN directly from the clamp node K.
+It is off in regulation, and its leakage goes into GATE, where it causes no
+offset. At ss, 125 C the bias releases GATE at VIN = 2.29 V, and the first
+MCG (2/1) still let the output overshoot by 80 mV, which took 1325 us to
+settle with a 1 ms ramp (signoff run). MCG is now 5/0.5, and the same case
+settles after 793 us (startup bench, ss_cold, 125 C).
 
-2.3 Gain near a common mode of VIN
-----------------------------------
+1.16 Wind-up in dropout
+-----------------------
 
-In the dropout sweep the amplifier's gain falls when VREF approaches VIN, so
-the output is 20 mV below VREF while GATE is still about 0.8 V above VSS.
-VIN - VOUT there is about 25 mV, far inside the 250 mV row, but the dropout
-measure requires GATE within 0.1 V of VSS at that point and reports a
-failing value. Raising VCP and widening the PMOS current sources of the
-folded cascode (four times) kept the n side in saturation up to VREF = VIN
-in a trial, but did not restore the gain at VIN; the trial is not in the
-cell.
+With a 1 ms ramp and VREF = VIN - 0.35 V the output follows VIN in dropout
+with GATE at VSS. When VIN passes VREF, GATE must rise by about 2.3 V, and
+through the Miller capacitor the first stage can move it only at its own
+current over Cc, about 10 mV/us, so the output overshot by 190 mV and
+settled after 1254 us (startup bench, tt, -40 C). A limit on GATE's swing
+and a later bias release were tried first and gave 188 mV and 89 mV. An
+overshoot clamp now pulls GATE to VIN when FB rises 18 mV above REF (25 C).
+It is an n pair of 1:4 width ratio with its own 1 uA tail, which works only
+at a common mode near VIN, where dropout occurs, followed by two gain stages
+because the pair's output swings only about 0.9 V below VIN. With it the
+same case settles after 106 us with 47 mV of overshoot. While the clamp
+holds GATE, the first stage would wind X2 down, so a switch (MXW) holds X2
+at XR, the drain of a 1:60 replica of MS2 biased like MK2, which is the
+level X2 takes in regulation at any load.
+
+2. Margins
+==========
+
+Every row of the specification except the model's is met on the schematic
+in the signoff run that the README names. The thinnest margin is the
+start-up with a 1 us ramp at 125 C: the output overshoots by about 50 mV at
+0.1 mA and can only fall at the load current, so it settles after 920 us to
+950 us against the 1000 us row. A smaller inrush limit or an earlier trip of
+the overshoot clamp would widen it.

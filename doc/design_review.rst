@@ -27,10 +27,12 @@ signoff/liptrak.toml on the schematic.
        300 mV and winds up
      - blocker
      - GATE held at VIN until the bias is ready, inrush clamp at about
-       50 mA from a 1:640 replica, anti-windup clamp on the first stage
-     - startup bench at both ramps and both temperature ends, with
-       overshoot_mv and undershoot_mv and the cases at VREF = VIN - 0.35 V
-       and a VREF step. The slow ramp still misses (pending)
+       50 mA from a 1:640 replica, anti-windup clamp on the first stage,
+       and an overshoot clamp that pulls GATE to VIN when FB rises about
+       18 mV above REF
+     - startup bench at both ramps, both temperature ends and every corner,
+       with overshoot_mv and undershoot_mv and the cases at
+       VREF = VIN - 0.35 V and a VREF step
    * - R2
      - ss, 2.7 V, -40 C: the n and p pairs overlap by only 0.14 V
      - major
@@ -73,8 +75,8 @@ signoff/liptrak.toml on the schematic.
      - PSRR at ss, 2.7 V, 125 C, VREF = 2.35 V is about 37.5 dB
      - major
      - pass device sized for gm*ro of 15 or more at 0.35 V headroom
-     - psrr bench prints pass_gm_ro. The row misses at 125 C near dropout
-       (pending)
+     - psrr bench prints pass_gm_ro, 23.4 or more with the 24 mm pass
+       device at L = 0.75 um
    * - R9
      - the trim solver accepts parts that drift out
      - minor
@@ -111,9 +113,9 @@ signoff/liptrak.toml on the schematic.
      - a gain dip inside a 0.2 V handover can fall between coarse points
        of spread_db
      - major
-     - spread_db takes every point: both end points, a 0.2 V grid and a
-       25 mV grid across the handover found on the light-load grid, at
-       both loads
+     - spread_db takes every point at each load: both end points, a 0.2 V
+       grid and a 25 mV grid across the handover found on the light-load
+       grid, and the worse load counts
      - ea_gain bench
    * - R15
      - a top bit of 17 LSB leaves 0.39 mV at the DAC's centre, and a

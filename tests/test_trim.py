@@ -648,3 +648,33 @@ def test_main_fails_without_its_environment(monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "SIGNOFF_DIR" in captured.err
     assert "run_s = " in captured.out
+
+
+# -----------------------------------------------------------------------------
+# Tester files in tests/cases
+# -----------------------------------------------------------------------------
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_case_file_gives_known_codes(tmp_path):
+    out = tmp_path / "codes.csv"
+    assert trim.main(["solve", "--meas", str(CASES / "trim_meas_good.csv"),
+                      "--out", str(out)]) == 0
+    verify = read_codes(out)
+    assert {int(row["code_n"]) for row in verify} == {11}
+    assert {int(row["code_p"]) for row in verify} == {20}
+
+
+@pytest.mark.parametrize("name, words", [
+    ("trim_meas_truncated.csv", ["newline"]),
+    ("trim_meas_garbled.csv",   ["line 7", "fields"]),
+    ("trim_meas_missing.csv",   ["cannot read"]),
+])
+def test_case_file_rejected(tmp_path, capsys, name, words):
+    out = tmp_path / "codes.csv"
+    assert trim.main(["solve", "--meas", str(CASES / name), "--out", str(out)]) == 2
+    assert not out.exists()
+    message = capsys.readouterr().err
+    for word in words:
+        assert word in message

@@ -18,13 +18,17 @@ HERE = pathlib.Path(__file__).resolve().parent
 # ------------------------------------------------------------------------------
 # kind: unit device (w, l), switch type, switch (w, l)
 DACS = {
-    "n": dict(unit="nfet", unit_w=0.57, unit_l=4, switch="pfet", switch_w=1, switch_l=0.5,
+    "n": dict(unit="nfet", unit_w=1.6, unit_l=11, switch="pfet", switch_w=1, switch_l=0.5,
               unit_bulk="TAIL", switch_bulk="VIN",
-              unit_note="unit: 0.57/4 carries about 3.4 nA, one step of 0.39 mV at the tt corner",
+              unit_note="unit: 1.6/11 carries about 3.5 nA, one step of 0.39 mV at tt. "
+                        "Its corner VT shift matches the 80/2 pair's, so the step holds within "
+                        "3 % at ss and ff, and 17.6 um2 keeps its mismatch near 4 % sigma",
               switch_note="PMOS steering switch, its gate at 0 V passes the high side nodes"),
-    "p": dict(unit="pfet", unit_w=1.26, unit_l=6.5, switch="nfet", switch_w=1, switch_l=0.5,
+    "p": dict(unit="pfet", unit_w=3, unit_l=7.1, switch="nfet", switch_w=1, switch_l=0.5,
               unit_bulk="TAIL", switch_bulk="VSS",
-              unit_note="unit: 1.26/6.5 carries about 2.2 nA, one step of 0.39 mV at the tt corner",
+              unit_note="unit: 3/7.1 carries about 3.4 nA, one step of 0.39 mV at tt. "
+                        "The short 200/1.5 pair moves the step by about 6 % at ss and ff for any "
+                        "unit of this current, and 21.3 um2 keeps its mismatch near 6 % sigma",
               switch_note="NMOS steering switch, its gate at VIN passes the low side nodes"),
 }
 

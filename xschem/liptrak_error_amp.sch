@@ -144,8 +144,8 @@ C {lab_pin.sym} 620 -280 0 1 {name=l74 lab=VIN}
 C {lab_pin.sym} 580 -250 0 0 {name=l75 lab=VCP}
 C {lab_pin.sym} 620 -220 0 1 {name=l76 lab=VCP}
 C {lab_pin.sym} 620 -250 0 1 {name=l77 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -400 0 0 {name=MNVN L=20 W=0.5 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {cascode bias: bottom nodes near 0.77 V} 840 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -400 0 0 {name=MNVN L=8 W=0.5 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode bias: bottom nodes at 0.68 V at ff, 125 C, leaving the p pair 0.4 V at REF 0.4 V} 840 -440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -430 0 1 {name=l78 lab=IBN2}
 C {lab_pin.sym} 780 -400 0 0 {name=l79 lab=IBN2}
 C {lab_pin.sym} 820 -370 0 1 {name=l80 lab=VSS}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 180 600 0 0 {name=l133 lab=IBN3}
 C {lab_pin.sym} 220 630 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 220 600 0 1 {name=l135 lab=VSS}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MK2 L=2 W=120 nf=1 mult=1 ad="'120*0.29'" as="'120*0.29'" pd="'2*(120+0.29)'" ps="'2*(120+0.29)'" nrd="'0.29/120'" nrs="'0.29/120'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-T {60 uA sink: gate slews at 2 V/us into 30 pF} 40 640 0 0 0.2 0.2 {}
+T {60 uA sink: gate slews at about 1.6 V/us into 37 pF} 40 640 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l136 lab=GATE}
 C {lab_pin.sym} -20 600 0 0 {name=l137 lab=IBN3}
 C {lab_pin.sym} 20 630 0 1 {name=l138 lab=VSS}
@@ -307,3 +307,82 @@ C {lab_pin.sym} 1420 970 0 1 {name=l183 lab=X2}
 C {lab_pin.sym} 1380 1000 0 0 {name=l184 lab=K}
 C {lab_pin.sym} 1420 1030 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 1420 1000 0 1 {name=l186 lab=X2}
+T {overshoot clamp} -20 1220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1350 0 0 {name=MOT L=2 W=2 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {comparator tail, 1 uA mirrored from MKB} 40 1310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1320 0 1 {name=l300 lab=OT}
+C {lab_pin.sym} -20 1350 0 0 {name=l301 lab=IBN3}
+C {lab_pin.sym} 20 1380 0 1 {name=l302 lab=VSS}
+C {lab_pin.sym} 20 1350 0 1 {name=l303 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1350 0 0 {name=MOA L=4 W=4 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {FB side, 1/4 of MOB: trips 18 mV above REF at 25 C, 16 um2 for a sigma of 2 mV} 340 1310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1320 0 1 {name=l304 lab=OD}
+C {lab_pin.sym} 280 1350 0 0 {name=l305 lab=FB}
+C {lab_pin.sym} 320 1380 0 1 {name=l306 lab=OT}
+C {lab_pin.sym} 320 1350 0 1 {name=l307 lab=OT}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1350 0 0 {name=MOB L=4 W=16 nf=1 mult=1 ad="'16*0.29'" as="'16*0.29'" pd="'2*(16+0.29)'" ps="'2*(16+0.29)'" nrd="'0.29/16'" nrs="'0.29/16'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {REF side; the pair works only near VIN, where dropout winds the loop up} 640 1310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1320 0 1 {name=l308 lab=VIN}
+C {lab_pin.sym} 580 1350 0 0 {name=l309 lab=REF}
+C {lab_pin.sym} 620 1380 0 1 {name=l310 lab=OT}
+C {lab_pin.sym} 620 1350 0 1 {name=l311 lab=OT}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1350 0 0 {name=MOL L=2 W=28 nf=1 mult=1 ad="'28*0.29'" as="'28*0.29'" pd="'2*(28+0.29)'" ps="'2*(28+0.29)'" nrd="'0.29/28'" nrs="'0.29/28'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {0.3 uA load from the MPB mirror sets the trip current} 940 1310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1320 0 1 {name=l312 lab=VIN}
+C {lab_pin.sym} 880 1350 0 0 {name=l313 lab=IBP1}
+C {lab_pin.sym} 920 1380 0 1 {name=l314 lab=OD}
+C {lab_pin.sym} 920 1350 0 1 {name=l315 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1350 0 0 {name=MOM L=0.5 W=10 nf=1 mult=1 ad="'10*0.29'" as="'10*0.29'" pd="'2*(10+0.29)'" ps="'2*(10+0.29)'" nrd="'0.29/10'" nrs="'0.29/10'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {pulls GATE to VIN while VOUT overshoots, so Cc need not slew} 1240 1310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1320 0 1 {name=l316 lab=VIN}
+C {lab_pin.sym} 1180 1350 0 0 {name=l317 lab=ODP}
+C {lab_pin.sym} 1220 1380 0 1 {name=l318 lab=GATE}
+C {lab_pin.sym} 1220 1350 0 1 {name=l319 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1550 0 0 {name=MOX L=0.5 W=60 nf=1 mult=1 ad="'60*0.29'" as="'60*0.29'" pd="'2*(60+0.29)'" ps="'2*(60+0.29)'" nrd="'0.29/60'" nrs="'0.29/60'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {OD swings only to the pair's source, about 0.9 V below VIN, so MOX is wide} 40 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1520 0 1 {name=l320 lab=VIN}
+C {lab_pin.sym} -20 1550 0 0 {name=l321 lab=OD}
+C {lab_pin.sym} 20 1580 0 1 {name=l322 lab=ODN}
+C {lab_pin.sym} 20 1550 0 1 {name=l323 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1550 0 0 {name=MOS L=2 W=0.5 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {0.25 uA sink from MKB, so MOX wins with under 1 V of drive at -40 C} 340 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1520 0 1 {name=l324 lab=ODN}
+C {lab_pin.sym} 280 1550 0 0 {name=l325 lab=IBN3}
+C {lab_pin.sym} 320 1580 0 1 {name=l326 lab=VSS}
+C {lab_pin.sym} 320 1550 0 1 {name=l327 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1550 0 0 {name=MOY L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {full-swing drive for MOM} 640 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1520 0 1 {name=l328 lab=ODP}
+C {lab_pin.sym} 580 1550 0 0 {name=l329 lab=ODN}
+C {lab_pin.sym} 620 1580 0 1 {name=l330 lab=VSS}
+C {lab_pin.sym} 620 1550 0 1 {name=l331 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 1550 0 0 {name=MOL2 L=2 W=28 nf=1 mult=1 ad="'28*0.29'" as="'28*0.29'" pd="'2*(28+0.29)'" ps="'2*(28+0.29)'" nrd="'0.29/28'" nrs="'0.29/28'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {0.3 uA pull-up keeps MOM off at rest} 940 1510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1520 0 1 {name=l332 lab=VIN}
+C {lab_pin.sym} 880 1550 0 0 {name=l333 lab=IBP1}
+C {lab_pin.sym} 920 1580 0 1 {name=l334 lab=ODP}
+C {lab_pin.sym} 920 1550 0 1 {name=l335 lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1750 0 0 {name=MXR L=0.8 W=0.67 nf=1 mult=1 ad="'0.67*0.29'" as="'0.67*0.29'" pd="'2*(0.67+0.29)'" ps="'2*(0.67+0.29)'" nrd="'0.29/0.67'" nrs="'0.29/0.67'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MS2 at 1/60 of its current: XR is the regulating level of X2} 40 1710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1720 0 1 {name=l340 lab=VIN}
+C {lab_pin.sym} -20 1750 0 0 {name=l341 lab=XR}
+C {lab_pin.sym} 20 1780 0 1 {name=l342 lab=XR}
+C {lab_pin.sym} 20 1750 0 1 {name=l343 lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 1750 0 0 {name=MXS L=2 W=2 nf=1 mult=1 ad="'2*0.29'" as="'2*0.29'" pd="'2*(2+0.29)'" ps="'2*(2+0.29)'" nrd="'0.29/2'" nrs="'0.29/2'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {1 uA from MKB, as MK2 is 60 uA} 340 1710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1720 0 1 {name=l344 lab=XR}
+C {lab_pin.sym} 280 1750 0 0 {name=l345 lab=IBN3}
+C {lab_pin.sym} 320 1780 0 1 {name=l346 lab=VSS}
+C {lab_pin.sym} 320 1750 0 1 {name=l347 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 1750 0 0 {name=MXW L=0.5 W=1 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {holds X2 at XR while the overshoot clamp acts, so the loop does not wind up} 640 1710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1720 0 1 {name=l348 lab=X2}
+C {lab_pin.sym} 580 1750 0 0 {name=l349 lab=ODN}
+C {lab_pin.sym} 620 1780 0 1 {name=l350 lab=XR}
+C {lab_pin.sym} 620 1750 0 1 {name=l351 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1000 0 0 {name=MCG L=0.5 W=5 nf=1 mult=1 ad="'5*0.29'" as="'5*0.29'" pd="'2*(5+0.29)'" ps="'2*(5+0.29)'" nrd="'0.29/5'" nrs="'0.29/5'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {inrush clamp on GATE: at low VIN and -40 C, MCL cannot pull X2 far enough for MS2 to beat MK2} 1640 960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 970 0 1 {name=l187 lab=VIN}
+C {lab_pin.sym} 1580 1000 0 0 {name=l188 lab=K}
+C {lab_pin.sym} 1620 1030 0 1 {name=l189 lab=GATE}
+C {lab_pin.sym} 1620 1000 0 1 {name=l190 lab=VIN}

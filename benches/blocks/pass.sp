@@ -7,7 +7,8 @@ liptrak_pass block testbench
 * corner
 * ------------------------------------------------------------------
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 25
+* gm*ro near dropout and the drop at full drive are worst when hot
+.temp 125
 .param vdd = 3.3
 
 .csparam vdd = {vdd}

@@ -1,0 +1,109 @@
+# liptrak
+
+liptrak is a tracking low-dropout regulator hard macro for SKY130. It supplies
+up to 20 mA to off-board sensors, and its output follows the reference pin VREF
+within ±4 mV after production trim, for any reference from 0.4 V up to
+VIN − 0.35 V. It runs from VIN of 2.7 V to 3.6 V over −40 °C to 125 °C on the
+kit's g5v0d10v5 devices, with an external 1 µF output capacitor (20 mΩ ESR).
+
+The regulator is a unity-gain follower. FB is a Kelvin sense of VOUT, so the
+error amplifier's common mode is the output itself and swings nearly rail to
+rail. The first stage is a constant-gm input stage: an n pair and a p pair in
+weak inversion fold into one summing cascode, and a current switch hands a
+fixed tail current from the n pair to the p pair as the common mode falls. A
+PMOS common-source stage with Rz and a Miller capacitor drives the gate of a
+24 mm PMOS pass device. Each input pair has its own 5-bit trim DAC, set from
+pins, and the trim procedure in `liptrak/trim.py` turns tester measurements
+into the two codes.
+
+## 1 Block diagram
+
+The blocks and the nets between them are shown below.
+
+```
+                 VIN ────────────────┬───────────────────────────┐
+                                     │                           │
+  ┌──────────────┐  IBN1..3   ┌──────┴──────────────────┐   GATE ┌┴───────────────┐
+  │ liptrak_bias ├───────────►│ liptrak_error_amp       ├───────►│ liptrak_pass   │
+  │ beta mult.,  │  IBP1..3   │  n and p pairs, switch, │        │ 24 mm PMOS     │ DRAIN  strap
+  │ start-up,    ├───────────►│  summing cascode,       │◄───────┤ 1:640 replica  ├──────/\/\──── VOUT
+  │ bias ready   │  BRDY      │  second stage, Rz, Cc,  │ SENSE  └────────────────┘   (met4)
+  └──────────────┘───────────►│  clamps, trim DAC n, p  │
+                              └──┬──────┬──────┬────────┘
+                           VREF ─┘  FB ─┘   TRIMN4..0, TRIMP4..0
+```
+
+## 2 Pins
+
+The macro's pins are listed below.
+
+| Pin              | Direction | Range                                | Function                              |
+|------------------|-----------|--------------------------------------|---------------------------------------|
+| VIN              | supply    | 2.7 V to 3.6 V                       | Input supply                          |
+| VSS              | ground    | 0 V                                  | Ground                                |
+| VREF             | input     | 0.4 V to VIN − 0.35 V                | Reference, a MOS gate                 |
+| VOUT             | output    | VREF, 0.1 mA to 20 mA                | Output, 1 µF with 20 mΩ ESR to VSS    |
+| FB               | input     | VOUT                                 | Output sense, tied to VOUT at the load |
+| TRIMN4 to TRIMN0 | input     | 0 V or VIN                           | n pair trim code, centre 16           |
+| TRIMP4 to TRIMP0 | input     | 0 V or VIN                           | p pair trim code, centre 16           |
+
+## 3 Results
+
+The table below gives every row of the specification as judged by `signoff run signoff/liptrak.toml` in the CI run (`make check`, signoff 1.6c, all three corners, eight mismatch samples for the tracking rows). Every figure comes from the schematic (the xschem cells with junction areas and estimated wire loads, and the hand-written top level), not from an extracted layout. The worst value over all runs of a row is given, with the run that made it.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Tracking error after trim, Vref 0.4 V to VIN - 0.35 V, 0.1 to 20 mA | at most 4 mV | 1.281 mV | ff_hot temp=125 sample 2 | met on the schematic |
+| Error-amplifier DC gain spread over the common-mode range | at most 6 dB | 3.99 dB | ff_hot | met on the schematic |
+| Dropout at 20 mA, VIN 2.7 V, output 20 mV below Vref | at most 250 mV | 18.97 mV | ss_cold iload=0.02 temp=125 vdd=2.7 | met on the schematic |
+| Phase margin of the regulation loop, 0.1 to 20 mA | at least 45 deg | 57.25 deg | ff_hot iload=0.0001 temp=125 vref=vdd-0.35 | met on the schematic |
+| Output deviation for a 0.1 to 20 mA load step with 1 us edges | at most 60 mV | 39.81 mV | ff_hot vref=vdd-0.35 | met on the schematic |
+| PSRR at 10 kHz, 20 mA | at least 40 dB | 47.59 dB | ff_hot iload=0.02 temp=125 vref=vdd-0.35 | met on the schematic |
+| Ground current at 0.1 mA load | at most 150 uA | 83.17 uA | tt iload=0.0001 vref=vdd-0.35 | met on the schematic |
+| Whole regulator in transient, output against Vref with the centre trim code | at most 4 mV | 0.3298 mV | tt | met on the schematic |
+| Whole regulator in transient, output against Vref with the centre trim code | at most 10 mV | 0.3365 mV | ss_cold | met on the schematic |
+| Start-up from a VIN ramp until the output stays within 10 mV of Vref | at most 1000 us | 949.5 us | ss_cold temp=125 tramp=1e-06 | met on the schematic |
+| Model unity-gain crossover at 20 mA against the transistors | at most 20 % | not measured | - | not measured |
+| Tracking error after trim, tight goal | at most 2 mV | 1.281 mV | ff_hot temp=125 sample 2 | met on the schematic (stretch) |
+| PSRR at 100 kHz, 20 mA, from the model | at least 25 dB | not measured | - | not measured (stretch) |
+| Gain margin of the regulation loop, 0.1 to 20 mA | at least 6 dB | 10.19 dB | ss_cold iload=0.02 temp=-40 vref=0.4 | met on the schematic |
+
+The model row and the model's stretch row stay open until the Verilog-A model is built, and the gain spread is judged on the schematic until the core is drawn. Both are listed in `signoff/pending`, so the run ends in SIGNOFF OPEN, which is not a sign-off. The gain margin row is the project's own, beside the phase margin.
+
+## 4 Set-up
+
+The project needs ngspice, xschem, Python 3 with numpy, scipy and pytest, the
+sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool of this
+machine, which judges every row of the specification against the locked limits
+in `signoff/liptrak.limits.toml`. Only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
+`signoff/pending`, which lists each unmet row with its best figure and every
+part of the specification that is not built yet.
+
+The whole regulator is simulated at the typical corner by
+
+    make typ
+
+and the test command that CI runs (`.ci/run`) is
+
+    make check
+
+which netlists the xschem cells into `build/`, runs the pytest tests and runs
+`signoff run` on each configuration in `signoff/`. The trim procedure is run
+on tester data by `make trim-plan VIN=3.3` and `make trim-solve MEAS=meas.csv`.
+Nothing under `build/` is committed.
+
+## 5 Files
+
+The sources are arranged as below.
+
+| Path                    | Contents                                                  |
+|-------------------------|-----------------------------------------------------------|
+| `ip/liptrak.spice`      | Top level, hand-written, with the output strap and wire loads |
+| `xschem/`               | Leaf cells; the trim DACs are written by `gen_trim_dac.py` |
+| `benches/`              | ngspice testbenches and their measurement scripts          |
+| `benches/blocks/`       | Block testbenches run by hand                              |
+| `liptrak/`              | Trim procedure and measurement code                        |
+| `tests/`                | pytest tests, with their inputs in `tests/cases/`          |
+| `signoff/`              | Sign-off configuration, locked limits and open items       |
+| `doc/`                  | Design review and design notes                             |
