@@ -67,13 +67,17 @@ let vlow = 0.4
 let vhigh = vin_v - 0.35
 let coarse_pitch = 0.2
 let fine_pitch = 0.025
-let fine_reach = 4
+let fine_reach = 6
 let coarse_count = floor((vhigh - vlow)/coarse_pitch + 1e-6) + 1
 if vhigh - (vlow + (coarse_count - 1)*coarse_pitch) > 1e-6
   let coarse_count = coarse_count + 1
 end
 let coarse_cm = vector(coarse_count)
-let coarse_gm = vector(coarse_count)
+let coarse_tn = vector(coarse_count)
+let coarse_tp = vector(coarse_count)
+let d_low = 0
+let d_high = 0
+let gap = 0
 let fine_cm = vector(2*fine_reach + 1)
 let fine_count = 0
 let index = 0
@@ -87,8 +91,6 @@ let count = 0
 let cm = 0
 let load_a = 0
 let centre = 0
-let spread = 0
-let best = 0
 let offset = 0
 let fine = 0
 echo "vin $&vin_v" > ea_gain_op.txt
@@ -97,9 +99,12 @@ echo "vin $&vin_v" > ea_gain_op.txt
 * open-loop gain, coarse grid, then 25 mV across the handover
 *----------------------------------------------------------------------
 * Passes: light coarse, light fine, heavy coarse, heavy fine.  The fine
-* window is centred where gm1 bends or changes fastest on the light
-* coarse grid.
-echo "load fine cm loop_6 gain_7 gain_6 gain_5 real_6 gain_10k freq_6 freq_10k" > ea_gain_grid.txt
+* window spans 0.15 V either side of the point where the two tail
+* currents cross on the light coarse grid.
+* The tail currents are read from the devices by name, which holds for the
+* schematic; an extracted core needs its own probes.
+save v(xdut.gate) v(xdut.brdy) v(fb) v(vout) @m.xdut.xamp.xmnt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmpt.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
+echo "load fine cm loop_6 tail_n tail_p gain_7 gain_6 gain_5 real_6 gain_10k freq_6 freq_10k" > ea_gain_grid.txt
 while pass < 4
   let count = coarse_count
   if pass = 1 | pass = 3
@@ -123,6 +128,8 @@ while pass < 4
     ac dec 2 1e-7 1e5
     let gain = v(xdut.gate)/v(fb)
     let loop_6 = mag(v(vout)/v(fb))[2]
+    let tail_n = abs(real(@m.xdut.xamp.xmnt.msky130_fd_pr__nfet_g5v0d10v5[id]))[0]
+    let tail_p = abs(real(@m.xdut.xamp.xmpt.msky130_fd_pr__pfet_g5v0d10v5[id]))[0] - abs(real(@m.xdut.xamp.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]))[0]
     let magnitude = mag(gain)
     let in_phase = real(gain)
     let freq = real(frequency)
@@ -133,32 +140,34 @@ while pass < 4
     let gain_10k = magnitude[22]
     let freq_6 = freq[2]
     let freq_10k = freq[22]
-    echo "$&load_a $&fine $&cm $&loop_6 $&gain_7 $&gain_6 $&gain_5 $&real_6 $&gain_10k $&freq_6 $&freq_10k" >> ea_gain_grid.txt
+    echo "$&load_a $&fine $&cm $&loop_6 $&tail_n $&tail_p $&gain_7 $&gain_6 $&gain_5 $&real_6 $&gain_10k $&freq_6 $&freq_10k" >> ea_gain_grid.txt
     if pass = 0
-      let coarse_gm[index] = gain_10k
+      let coarse_tn[index] = tail_n
+      let coarse_tp[index] = tail_p
     end
     destroy all
     let index = index + 1
   end
 
   if pass = 0
-    let best = -1
-    let centre = coarse_cm[1]
+    let centre = coarse_cm[0]
     let index = 1
-    while index < coarse_count - 1
-      let spread = abs(coarse_gm[index + 1] - coarse_gm[index - 1]) + abs(2*coarse_gm[index] - coarse_gm[index - 1] - coarse_gm[index + 1])
-      if spread > best
-        let best = spread
-        let centre = coarse_cm[index]
+    while index < coarse_count
+      if coarse_tn[index] >= coarse_tp[index] & coarse_tn[index - 1] < coarse_tp[index - 1]
+        let d_low = coarse_tp[index - 1] - coarse_tn[index - 1]
+        let d_high = coarse_tn[index] - coarse_tp[index]
+        let centre = coarse_cm[index - 1] + (coarse_cm[index] - coarse_cm[index - 1])*d_low/(d_low + d_high)
       end
       let index = index + 1
     end
+    let centre = vlow + fine_pitch*floor((centre - vlow)/fine_pitch + 0.5)
     echo "handover $&centre" >> ea_gain_op.txt
     let fine_count = 0
     let offset = -fine_reach
     while offset <= fine_reach
       let cm = centre + offset*fine_pitch
-      if offset <> 0 & cm > vlow + 1e-6 & cm < vhigh - 1e-6
+      let gap = abs(cm - vlow - coarse_pitch*floor((cm - vlow)/coarse_pitch + 0.5))
+      if gap > 1e-6 & cm > vlow + 1e-6 & cm < vhigh - 1e-6
         let fine_cm[fine_count] = cm
         let fine_count = fine_count + 1
       end

@@ -88,9 +88,11 @@ solution part way. The benches therefore take every operating point from a
 transient. The AC benches request ``optran 0 0 0 1u 3m 0`` before ``op``,
 which gave the same point as a converged Newton solution to 40 nV, the
 dropout sweep is a slow VREF ramp in transient, and the trim bench samples
-the settled end of each step of one transient for each phase. Every bench
-checks that the bias is ready and the output regulates at its operating
-point, so a start-up that has not settled fails the bench.
+the settled end of each step of one transient for each phase. Each bench
+checks that the bias is ready. The loop and psrr benches also require VOUT
+within 10 mV of VREF at the operating point, ea_gain a loop gain above 1000
+at 1 uHz, iq a quiet output, and the trim bench a settled output at every
+sample, so a start-up that has not settled fails the bench.
 
 The large inductor and capacitor that first broke the loop at FB are gone
 for the same reason: the loop and gain benches now insert their test source
@@ -197,6 +199,17 @@ same case settles after 106 us with 47 mV of overshoot. While the clamp
 holds GATE, the first stage would wind X2 down, so a switch (MXW) holds X2
 at XR, the drain of a 1:60 replica of MS2 biased like MK2, which is the
 level X2 takes in regulation at any load.
+
+1.17 Fine grid away from the handover
+------------------------------------
+
+The ea_gain bench first centred its 25 mV grid where the coarse gm1 curve
+bent most. At ss_cold that was 0.6 V, while the tail currents crossed at
+1.26 V, so the fine grid missed the handover. The bench now reads both tail
+currents at every point, centres a window of +-0.15 V on their crossing,
+and fails if the crossing lies outside the window. At ss_cold it prints
+handover_v = 1.264 V, a tail sum within 1.12 of constant and a spread of
+2.3 dB (ea_gain bench, ss_cold).
 
 2. Margins
 ==========

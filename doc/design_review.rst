@@ -38,8 +38,9 @@ signoff/liptrak.toml on the schematic.
      - major
      - input pairs in weak inversion, tail sources with little headroom,
        p-pair well on its common source, switch threshold from replicas
-     - ea_gain at ss_cold on a 25 mV grid across the measured handover,
-       with gm1 at each point. Tail currents are not printed
+     - ea_gain at ss_cold on a 25 mV grid across the handover, found from
+       the crossing of both tail currents, which are read at every point
+       (handover_v 1.264 V, tail_sum_ratio 1.12)
    * - R3
      - 20 mA through 0.14 Ohm of strap outside the loop adds 2.6 mV
      - major
@@ -114,8 +115,8 @@ signoff/liptrak.toml on the schematic.
        of spread_db
      - major
      - spread_db takes every point at each load: both end points, a 0.2 V
-       grid and a 25 mV grid across the handover found on the light-load
-       grid, and the worse load counts
+       grid and a 25 mV grid 0.15 V either side of the crossing of the
+       tail currents, and the worse load counts
      - ea_gain bench
    * - R15
      - a top bit of 17 LSB leaves 0.39 mV at the DAC's centre, and a

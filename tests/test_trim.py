@@ -654,9 +654,6 @@ def test_main_fails_without_its_environment(monkeypatch, capsys):
 # Tester files in tests/cases
 # -----------------------------------------------------------------------------
 
-CASES = ROOT / "tests" / "cases"
-
-
 def test_case_file_gives_known_codes(tmp_path):
     out = tmp_path / "codes.csv"
     assert trim.main(["solve", "--meas", str(CASES / "trim_meas_good.csv"),
