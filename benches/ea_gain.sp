@@ -56,10 +56,6 @@ shell 'date +%s.%N >run_start.txt'
 set wr_singlescale
 set wr_vecnames
 
-* Newton does not find these operating points from zero, and gmin and
-* source stepping fail, so each comes from a transient long enough for
-* the start-up at that load to settle.
-
 * Loop variables are made before the first analysis, in the constant plot,
 * so that every later plot sees them.
 let vin_v = @vin[dc]
@@ -101,6 +97,11 @@ echo "vin $&vin_v" > ea_gain_op.txt
 * Passes: light coarse, light fine, heavy coarse, heavy fine.  The fine
 * window spans 0.15 V either side of the point where the two tail
 * currents cross on the light coarse grid.
+
+* Newton does not find these operating points from zero, and gmin and
+* source stepping fail, so each comes from a transient long enough for
+* the start-up at that load to settle.
+
 * The tail currents are read from the devices by name, which holds for the
 * schematic; an extracted core needs its own probes.
 save v(xdut.gate) v(xdut.brdy) v(fb) v(vout) @m.xdut.xamp.xmnt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmpt.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
