@@ -47,9 +47,10 @@ def grid_figures(folder, vin):
     # The spread is taken over the common mode at each load, and the worse
     # load counts. The gain's change between the loads comes from the second
     # stage's bias at the two GATE levels and is printed on its own.
+    spreads = {name: measure.ratio_db(grid["gain_6"][grid["load"] == load])
+               for name, load in zip(("light", "heavy"), loads)}
     figures = {
-        "spread_db": max(measure.ratio_db(grid["gain_6"][grid["load"] == load])
-                         for load in loads),
+        "spread_db": max(spreads.values()),
         "gain_min_db": 20 * np.log10(np.min(grid["gain_6"])),
         "spread_loads_db": measure.ratio_db(grid["gain_6"]),
     }
@@ -65,9 +66,8 @@ def grid_figures(folder, vin):
     figures["tail_sum_ratio"] = measure.ratio(tail_sum)
     figures["tail_n_high_ua"] = grid["tail_n"][light][np.argmax(cm)] * 1e6
     figures["tail_p_low_ua"] = grid["tail_p"][light][np.argmin(cm)] * 1e6
-    for name, load in zip(("light", "heavy"), loads):
-        chosen = grid["load"] == load
-        figures[f"spread_{name}_db"] = measure.ratio_db(grid["gain_6"][chosen])
+    for name, spread in spreads.items():
+        figures[f"spread_{name}_db"] = spread
     # the fine window must hold the point where the tails cross
     share = grid["tail_n"][light] / tail_sum
     order = np.argsort(cm)

@@ -6,15 +6,12 @@
     python3 tests/cases/make_trim_cases.py
 """
 
-import csv
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 from liptrak import trim  # noqa: E402
-
-LSB_V = 0.39e-3
 
 # ------------------------------------------------------------------------------
 # Part
@@ -28,7 +25,7 @@ WEIGHTS   = {"n": (1, 2, 4, 8, 17), "p": (1, 2, 4, 8, 16)}
 def error_v(pair, code):
     weights = WEIGHTS[pair]
     value = sum(weight for bit, weight in enumerate(weights) if (code >> bit) & 1)
-    return OFFSET_V[pair] + (value - weights[4]) * LSB_V
+    return OFFSET_V[pair] + (value - weights[4]) * trim.LSB_V
 
 
 def rows():
