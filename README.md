@@ -33,21 +33,7 @@ The blocks and the nets between them are shown below.
                            VREF ─┘  FB ─┘   TRIMN4..0, TRIMP4..0
 ```
 
-## 2 Pins
-
-The macro's pins are listed below.
-
-| Pin              | Direction | Range                                | Function                              |
-|------------------|-----------|--------------------------------------|---------------------------------------|
-| VIN              | supply    | 2.7 V to 3.6 V                       | Input supply                          |
-| VSS              | ground    | 0 V                                  | Ground                                |
-| VREF             | input     | 0.4 V to VIN − 0.35 V                | Reference, a MOS gate                 |
-| VOUT             | output    | VREF, 0.1 mA to 20 mA                | Output, 1 µF with 20 mΩ ESR to VSS    |
-| FB               | input     | VOUT                                 | Output sense, tied to VOUT at the load |
-| TRIMN4 to TRIMN0 | input     | 0 V or VIN                           | n pair trim code, centre 16           |
-| TRIMP4 to TRIMP0 | input     | 0 V or VIN                           | p pair trim code, centre 16           |
-
-## 3 Results
+## 2 Results
 
 The table below gives every row of the specification as judged by `signoff run signoff/liptrak.toml` in the CI run (`make check`, signoff 1.6c, all three corners, eight mismatch samples for the tracking rows). Every figure comes from the schematic (the xschem cells with junction areas and estimated wire loads, and the hand-written top level), not from an extracted layout. The worst value over all runs of a row is given, with the run that made it.
 
@@ -69,6 +55,20 @@ The table below gives every row of the specification as judged by `signoff run s
 | Gain margin of the regulation loop, 0.1 to 20 mA | at least 6 dB | 10.19 dB | ss_cold iload=0.02 temp=-40 vref=0.4 | met on the schematic |
 
 The model row and the model's stretch row stay open until the Verilog-A model is built, and the gain spread is judged on the schematic until the core is drawn. Both are listed in `signoff/pending`, so the run ends in SIGNOFF OPEN, which is not a sign-off. The gain margin row is the project's own, beside the phase margin.
+
+## 3 Pins
+
+The macro's pins are listed below.
+
+| Pin              | Direction | Range                                | Function                              |
+|------------------|-----------|--------------------------------------|---------------------------------------|
+| VIN              | supply    | 2.7 V to 3.6 V                       | Input supply                          |
+| VSS              | ground    | 0 V                                  | Ground                                |
+| VREF             | input     | 0.4 V to VIN − 0.35 V                | Reference, a MOS gate                 |
+| VOUT             | output    | VREF, 0.1 mA to 20 mA                | Output, 1 µF with 20 mΩ ESR to VSS    |
+| FB               | input     | VOUT                                 | Output sense, tied to VOUT at the load |
+| TRIMN4 to TRIMN0 | input     | 0 V or VIN                           | n pair trim code, centre 16           |
+| TRIMP4 to TRIMP0 | input     | 0 V or VIN                           | p pair trim code, centre 16           |
 
 ## 4 Set-up
 
