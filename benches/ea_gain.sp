@@ -95,17 +95,23 @@ echo "vin $&vin_v" > ea_gain_op.txt
 * open-loop gain, coarse grid, then 25 mV across the handover
 *----------------------------------------------------------------------
 * Passes: light coarse, light fine, heavy coarse, heavy fine.  The fine
-* window spans 0.15 V either side of the point where the two tail
-* currents cross on the light coarse grid.
+* window spans 0.15 V either side of the point where the two pairs'
+* shares of their tails cross on the light coarse grid.
 
 * Newton does not find these operating points from zero, and gmin and
 * source stepping fail, so each comes from a transient long enough for
 * the start-up at that load to settle.
 
-* The tail currents are read from the devices by name, which holds for the
-* schematic; an extracted core needs its own probes.
-save v(xdut.gate) v(xdut.brdy) v(fb) v(vout) @m.xdut.xamp.xmnt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xamp.xmpt.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xamp.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]
-echo "load fine cm loop_6 tail_n tail_p gain_7 gain_6 gain_5 real_6 gain_10k freq_6 freq_10k" > ea_gain_grid.txt
+* Each pair's share of the tail is read from its common source, a labelled
+* net of the core. The pairs, the switch and the DAC units sit in weak
+* inversion with their bodies on that node, so the share of FB's device in
+* the node's conductance, v(tp)/v(fb), is its share of the current, and
+* twice it is the pair's. The n tail node falls to ground once the pair is
+* cut off, and its share then drops to zero. The ratio is read at 10 kHz,
+* where FB still moves: near DC the closed loop holds FB within a few
+* parts per million, and a node that does not follow it reads as noise.
+save v(xdut.gate) v(xdut.brdy) v(fb) v(vout) v(xdut.xamp.tn) v(xdut.xamp.tp)
+echo "load fine cm loop_6 share_n share_p gain_7 gain_6 gain_5 real_6 gain_10k freq_6 freq_10k" > ea_gain_grid.txt
 while pass < 4
   let count = coarse_count
   if pass = 1 | pass = 3
@@ -129,8 +135,8 @@ while pass < 4
     ac dec 2 1e-7 1e5
     let gain = v(xdut.gate)/v(fb)
     let loop_6 = mag(v(vout)/v(fb))[2]
-    let tail_n = abs(real(@m.xdut.xamp.xmnt.msky130_fd_pr__nfet_g5v0d10v5[id]))[0]
-    let tail_p = abs(real(@m.xdut.xamp.xmpt.msky130_fd_pr__pfet_g5v0d10v5[id]))[0] - abs(real(@m.xdut.xamp.xmsw.msky130_fd_pr__pfet_g5v0d10v5[id]))[0]
+    let tail_n = 2*real(v(xdut.xamp.tn)/v(fb))[22]
+    let tail_p = 2*real(v(xdut.xamp.tp)/v(fb))[22]
     let magnitude = mag(gain)
     let in_phase = real(gain)
     let freq = real(frequency)

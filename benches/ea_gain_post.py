@@ -16,7 +16,7 @@ MIN_LOOP_GAIN = 1e3   # loop gain at 1 uHz of a regulating point
 
 def grid_figures(folder, vin):
     grid = measure.read_table(os.path.join(folder, "ea_gain_grid.txt"),
-                              ["load", "fine", "cm", "loop_6", "tail_n", "tail_p", "gain_7", "gain_6", "gain_5",
+                              ["load", "fine", "cm", "loop_6", "share_n", "share_p", "gain_7", "gain_6", "gain_5",
                                "real_6", "gain_10k", "freq_6", "freq_10k"])
     if not (np.allclose(grid["freq_6"], 1e-6, rtol=1e-3)
             and np.allclose(grid["freq_10k"], 1e4, rtol=1e-3)):
@@ -60,20 +60,19 @@ def grid_figures(folder, vin):
     figures["gm1_ratio"] = measure.ratio(gm1)
     figures["gm1_low_us"] = gm1[np.argmin(cm)] * 1e6
     figures["gm1_high_us"] = gm1[np.argmax(cm)] * 1e6
-    tail_sum = grid["tail_n"][light] + grid["tail_p"][light]
-    if np.any(tail_sum <= 0):
-        raise measure.MeasureError("no tail current at a grid point")
-    figures["tail_sum_ratio"] = measure.ratio(tail_sum)
-    figures["tail_n_high_ua"] = grid["tail_n"][light][np.argmax(cm)] * 1e6
-    figures["tail_p_low_ua"] = grid["tail_p"][light][np.argmin(cm)] * 1e6
+    share_sum = grid["share_n"][light] + grid["share_p"][light]
+    if np.any(share_sum <= 0):
+        raise measure.MeasureError("neither pair conducts at a grid point")
+    figures["share_n_high"] = grid["share_n"][light][np.argmax(cm)]
+    figures["share_p_low"] = grid["share_p"][light][np.argmin(cm)]
     for name, spread in spreads.items():
         figures[f"spread_{name}_db"] = spread
-    # the fine window must hold the point where the tails cross
-    share = grid["tail_n"][light] / tail_sum
+    # the fine window must hold the point where the pairs' shares cross
+    share = grid["share_n"][light] / share_sum
     order = np.argsort(cm)
     crossing = [x for x, _ in measure.crossings(cm[order], share[order], 0.5)]
     if not crossing:
-        raise measure.MeasureError("the tail currents never cross over the range")
+        raise measure.MeasureError("the pairs' shares never cross over the range")
     fine = grid["cm"][light & (grid["fine"] == 1)]
     if not np.min(fine) <= crossing[0] <= np.max(fine):
         raise measure.MeasureError(f"the fine grid misses the handover at {crossing[0]:.3f} V")

@@ -64,6 +64,8 @@ FAR_CODES       = 8
 AVERAGE_S       = 10e-6
 SETTLE_SHARE    = 0.3
 MAX_SLOPE_V_S   = 1.0
+DRIFT_V_S       = 5.0
+TAIL_S          = 1e-3
 
 # transient
 TSTEP_S         = 2e-6
@@ -351,7 +353,7 @@ def deck(name, header, netlist, circuit, segments):
 # Simulation
 # -----------------------------------------------------------------------------
 
-def simulate(setup, name, temp, vdd, segments):
+def simulate(setup, name, temp, vdd, segments, held=False):
     """One transient run. Returns the measured segments' points with voltages."""
     folder = setup["dir"]
     header = folder / f"{name}_header.spice"
@@ -368,7 +370,7 @@ def simulate(setup, name, temp, vdd, segments):
     check_log(name, log)
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    return sample(name, read_run(name, data_path), segments)
+    return sample(name, read_run(name, data_path), segments, held)
 
 
 def read_run(name, path):
@@ -392,8 +394,15 @@ def describe(point):
             f"{point['iload_a'] * 1e3:g} mA, codes {point['code_n']}/{point['code_p']}")
 
 
-def sample(name, table, segments):
-    """Every measured segment at the settled end of its hold."""
+def sample(name, table, segments, held=False):
+    """Every measured segment at the settled end of its hold.
+
+    A trim step feeds the solver, so it must have settled. A held point at
+    0.1 mA may still creep on the loop's light-load tail, whose time constant
+    is below TAIL_S, so what is left to move (slope times TAIL_S) is carried
+    with the point and added to its error, and only a slope above DRIFT_V_S
+    counts as unsettled.
+    """
     moments = table["time"]
     if len(moments) < 2 or np.any(np.diff(moments) <= 0):
         raise BenchError(f"{name}: the time axis is not increasing")
@@ -402,6 +411,7 @@ def sample(name, table, segments):
         raise BenchError(f"{name}: the transient stops at {moments[-1] * 1e3:.4f} ms "
                          f"of {times[-1][1] * 1e3:.4f} ms")
     error = table["v(vout)"] - table["v(vref)"]
+    limit = DRIFT_V_S if held else MAX_SLOPE_V_S
     measured, unsettled = [], []
     for item, (start, stop) in zip(segments, times):
         if not item["measured"]:
@@ -416,14 +426,15 @@ def sample(name, table, segments):
                              f"at VIN {vin:.3f} V")
         # V/s and mV/ms are the same unit.
         slope = window_slope(moments, error, stop - SETTLE_SHARE * item["hold_s"], stop)
-        if not abs(slope) < MAX_SLOPE_V_S:
+        if not abs(slope) < limit:
             unsettled.append(f"{where}: VOUT - VREF moves {slope:+.3f} mV/ms")
         vout = window_mean(moments, table["v(vout)"], *window)
         measured.append(dict(point, vout_v=vout,
-                             error_v=window_mean(moments, error, *window)))
+                             error_v=window_mean(moments, error, *window),
+                             left_v=abs(slope) * TAIL_S if held else 0.0))
     if unsettled:
         raise UnsettledError(f"{len(unsettled)} point(s) not settled, limit "
-                             f"{MAX_SLOPE_V_S:g} mV/ms:\n  " + "\n  ".join(unsettled))
+                             f"{limit:g} mV/ms:\n  " + "\n  ".join(unsettled))
     return measured
 
 
@@ -452,7 +463,7 @@ def window_slope(moments, values, start, stop, points=200):
 def worst_tracking(points):
     if not points:
         raise BenchError("no held point to judge the tracking")
-    return max(abs(point["error_v"]) for point in points)
+    return max(abs(point["error_v"]) + point["left_v"] for point in points)
 
 
 def load_regulation(points):
@@ -534,9 +545,10 @@ def run(setup):
 
     # codes held at the run's temperature
     schedule = held_schedule(held_supplies(setup["vdd"]), solution.code_n, solution.code_p)
-    held = simulate(setup, "trim_hold", setup["temp"], setup["vdd"], schedule)
+    held = simulate(setup, "trim_hold", setup["temp"], setup["vdd"], schedule, held=True)
     trim.write_steps(folder / "trim_held.csv", held, ("vin_v", "vref_v", "iload_a", "code_n",
-                                                      "code_p", "vout_v", "error_v"))
+                                                      "code_p", "vout_v", "error_v", "left_v"))
+    report("tail_mv", f"{max(point['left_v'] for point in held) * 1e3:.4f}")
     report("tracking_error_mv", f"{worst_tracking(held) * 1e3:.4f}")
     report("load_regulation_mv", f"{load_regulation(held) * 1e3:.4f}")
 

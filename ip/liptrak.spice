@@ -11,7 +11,7 @@
 Xbias VIN VSS IBN1 IBN2 IBN3 IBP1 IBP2 IBP3 BRDY liptrak_bias
 
 Xamp  VIN VSS REF FBI GATE SENSE IBN1 IBN2 IBN3 IBP1 IBP2 IBP3 BRDY
-+     TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0
++     TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 DRAIN
 +     liptrak_error_amp
 
 Xpass VIN GATE DRAIN SENSE liptrak_pass

@@ -304,6 +304,7 @@ def _integer(text, where):
 
 def write_steps(path, steps, columns=PLAN_COLUMNS):
     """Write steps as CSV, through a temporary file so no partial file is left."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     temporary = f"{path}.partial"
     with open(temporary, "w", newline="") as handle:
         writer = csv.writer(handle, lineterminator="\n")

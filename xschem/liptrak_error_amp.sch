@@ -29,6 +29,7 @@ C {ipin.sym} -600 -430 0 0 {name=p20 lab=TRIMP3}
 C {ipin.sym} -600 -400 0 0 {name=p21 lab=TRIMP2}
 C {ipin.sym} -600 -370 0 0 {name=p22 lab=TRIMP1}
 C {ipin.sym} -600 -340 0 0 {name=p23 lab=TRIMP0}
+C {iopin.sym} -600 -310 0 0 {name=p24 lab=SINK}
 
 T {p tail and input pair} 0 -1040 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -950 0 0 {name=MPB L=2 W=94 nf=1 mult=1 ad="'94*0.29'" as="'94*0.29'" pd="'2*(94+0.29)'" ps="'2*(94+0.29)'" nrd="'0.29/94'" nrs="'0.29/94'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -150,23 +151,23 @@ C {lab_pin.sym} 820 -430 0 1 {name=l78 lab=IBN2}
 C {lab_pin.sym} 780 -400 0 0 {name=l79 lab=IBN2}
 C {lab_pin.sym} 820 -370 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 820 -400 0 1 {name=l81 lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=MPC1 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" as="'20*0.29'" pd="'2*(20+0.29)'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {cascodes in weak inversion for headroom} 240 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=MPC1 L=1 W=12 nf=1 mult=1 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {cascodes in weak inversion for headroom, 12 um wide to keep X2's drains small} 240 -140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -130 0 1 {name=l82 lab=A1}
 C {lab_pin.sym} 180 -100 0 0 {name=l83 lab=VCP}
 C {lab_pin.sym} 220 -70 0 1 {name=l84 lab=X1}
 C {lab_pin.sym} 220 -100 0 1 {name=l85 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -100 0 0 {name=MPC2 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" as="'20*0.29'" pd="'2*(20+0.29)'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -100 0 0 {name=MPC2 L=1 W=12 nf=1 mult=1 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l86 lab=A2}
 C {lab_pin.sym} 380 -100 0 0 {name=l87 lab=VCP}
 C {lab_pin.sym} 420 -70 0 1 {name=l88 lab=X2}
 C {lab_pin.sym} 420 -100 0 1 {name=l89 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 50 0 0 {name=MNC1 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" as="'20*0.29'" pd="'2*(20+0.29)'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 50 0 0 {name=MNC1 L=1 W=12 nf=1 mult=1 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 20 0 1 {name=l90 lab=X1}
 C {lab_pin.sym} 180 50 0 0 {name=l91 lab=IBN2}
 C {lab_pin.sym} 220 80 0 1 {name=l92 lab=B1}
 C {lab_pin.sym} 220 50 0 1 {name=l93 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 50 0 0 {name=MNC2 L=1 W=20 nf=1 mult=1 ad="'20*0.29'" as="'20*0.29'" pd="'2*(20+0.29)'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 50 0 0 {name=MNC2 L=1 W=12 nf=1 mult=1 ad="'12*0.29'" as="'12*0.29'" pd="'2*(12+0.29)'" ps="'2*(12+0.29)'" nrd="'0.29/12'" nrs="'0.29/12'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 20 0 1 {name=l94 lab=X2}
 C {lab_pin.sym} 380 50 0 0 {name=l95 lab=IBN2}
 C {lab_pin.sym} 420 80 0 1 {name=l96 lab=B2}
@@ -210,8 +211,8 @@ C {lab_pin.sym} 1500 -210 0 0 {name=l126 lab=TRIMP1}
 C {lab_pin.sym} 1500 -180 0 0 {name=l127 lab=TRIMP0}
 
 T {second stage and compensation} 0 350 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 450 0 0 {name=MS2 L=0.8 W=40 nf=1 mult=1 ad="'40*0.29'" as="'40*0.29'" pd="'2*(40+0.29)'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-T {second stage, 60 uA, small gate to keep C1 low} 40 410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 450 0 0 {name=MS2 L=0.5 W=20 nf=1 mult=1 ad="'20*0.29'" as="'20*0.29'" pd="'2*(20+0.29)'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {second stage, 60 uA: W/L 40 at the shortest L, 10 um2 of gate on C1} 40 410 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 420 0 1 {name=l128 lab=VIN}
 C {lab_pin.sym} -20 450 0 0 {name=l129 lab=X2}
 C {lab_pin.sym} 20 480 0 1 {name=l130 lab=GATE}
@@ -233,12 +234,12 @@ C {lab_pin.sym} 400 420 0 1 {name=l140 lab=X2}
 C {lab_pin.sym} 400 480 0 1 {name=l141 lab=Z}
 C {lab_pin.sym} 380 450 0 0 {name=l142 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CC1 W=200 L=200 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {Cc 160 pF in two stacked MIMs, bottom plates on GATE} 440 590 0 0 0.2 0.2 {}
+T {Cc 160 pF in two stacked MIMs: met3 and met5 are GATE, the shared met4 is Z, so CC2 is turned over} 440 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 570 0 1 {name=l143 lab=Z}
 C {lab_pin.sym} 400 630 0 1 {name=l144 lab=GATE}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 600 600 0 0 {name=CC2 W=200 L=200 MF=1 model=cap_mim_m3_2 spiceprefix=X}
-C {lab_pin.sym} 600 570 0 1 {name=l145 lab=Z}
-C {lab_pin.sym} 600 630 0 1 {name=l146 lab=GATE}
+C {lab_pin.sym} 600 570 0 1 {name=l145 lab=GATE}
+C {lab_pin.sym} 600 630 0 1 {name=l146 lab=Z}
 C {capa.sym} 800 450 0 0 {name=CWX2 m=1 value=20f}
 T {estimated wire load of X2 and Rz body} 840 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 420 0 1 {name=l147 lab=X2}
@@ -261,7 +262,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=l260 lab=VIN}
 C {lab_pin.sym} -20 1100 0 0 {name=l261 lab=BRDY}
 C {lab_pin.sym} 20 1130 0 1 {name=l262 lab=Z}
 C {lab_pin.sym} 20 1100 0 1 {name=l263 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 850 0 0 {name=MAWR L=0.8 W=8 nf=1 mult=1 ad="'8*0.29'" as="'8*0.29'" pd="'2*(8+0.29)'" ps="'2*(8+0.29)'" nrd="'0.29/8'" nrs="'0.29/8'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 850 0 0 {name=MAWR L=0.5 W=4 nf=1 mult=1 ad="'4*0.29'" as="'4*0.29'" pd="'2*(4+0.29)'" ps="'2*(4+0.29)'" nrd="'0.29/4'" nrs="'0.29/4'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {replica of MS2 at 1/8 of its density} 440 810 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 820 0 1 {name=l155 lab=VIN}
 C {lab_pin.sym} 380 850 0 0 {name=l156 lab=VAR}
@@ -362,7 +363,7 @@ C {lab_pin.sym} 920 1520 0 1 {name=l332 lab=VIN}
 C {lab_pin.sym} 880 1550 0 0 {name=l333 lab=IBP1}
 C {lab_pin.sym} 920 1580 0 1 {name=l334 lab=ODP}
 C {lab_pin.sym} 920 1550 0 1 {name=l335 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1750 0 0 {name=MXR L=0.8 W=0.67 nf=1 mult=1 ad="'0.67*0.29'" as="'0.67*0.29'" pd="'2*(0.67+0.29)'" ps="'2*(0.67+0.29)'" nrd="'0.29/0.67'" nrs="'0.29/0.67'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1750 0 0 {name=MXR L=0.6 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 T {MS2 at 1/60 of its current: XR is the regulating level of X2} 40 1710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1720 0 1 {name=l340 lab=VIN}
 C {lab_pin.sym} -20 1750 0 0 {name=l341 lab=XR}
@@ -386,3 +387,59 @@ C {lab_pin.sym} 1620 970 0 1 {name=l187 lab=VIN}
 C {lab_pin.sym} 1580 1000 0 0 {name=l188 lab=K}
 C {lab_pin.sym} 1620 1030 0 1 {name=l189 lab=GATE}
 C {lab_pin.sym} 1620 1000 0 1 {name=l190 lab=VIN}
+
+T {output sink and GATE hold} 0 1900 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=MRH L=0.75 W=75 nf=2 mult=1 ad="'1*37.5*0.29'" as="'2*37.5*0.29'" pd="'2*(37.5+0.29)'" ps="'4*(37.5+0.29)'" nrd="'0.29/75'" nrs="'0.29/75'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {two fingers of the pass device at 62 nA: VH2 is GATE at 20 uA of pass current} 40 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1970 0 1 {name=lmrht lab=VIN}
+C {lab_pin.sym} -20 2000 0 0 {name=lmrhg lab=VH2}
+C {lab_pin.sym} 20 2030 0 1 {name=lmrhb lab=VH2}
+C {lab_pin.sym} 20 2000 0 1 {name=lmrhw lab=VIN}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 2000 0 0 {name=MRC L=0.5 W=40 nf=1 mult=1 ad="'40*0.29'" as="'40*0.29'" pd="'2*(40+0.29)'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {MGC's twin at 62 nA, so MGC starts to conduct where GATE passes VH2} 340 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1970 0 1 {name=lmrct lab=VH2}
+C {lab_pin.sym} 280 2000 0 0 {name=lmrcg lab=VH3}
+C {lab_pin.sym} 320 2030 0 1 {name=lmrcb lab=VH3}
+C {lab_pin.sym} 320 2000 0 1 {name=lmrcw lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2000 0 0 {name=MTH L=8 W=0.5 nf=1 mult=1 ad="'0.5*0.29'" as="'0.5*0.29'" pd="'2*(0.5+0.29)'" ps="'2*(0.5+0.29)'" nrd="'0.29/0.5'" nrs="'0.29/0.5'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {1/16 of MKB, 62 nA} 640 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 1970 0 1 {name=lmtht lab=VH3}
+C {lab_pin.sym} 580 2000 0 0 {name=lmthg lab=IBN3}
+C {lab_pin.sym} 620 2030 0 1 {name=lmthb lab=VSS}
+C {lab_pin.sym} 620 2000 0 1 {name=lmthw lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2000 0 0 {name=MGC L=0.5 W=40 nf=1 mult=1 ad="'40*0.29'" as="'40*0.29'" pd="'2*(40+0.29)'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {GATE hold: takes MS2's excess once GATE is above VH2, about 12 nA at 0.1 mA load} 940 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1970 0 1 {name=lmgct lab=GATE}
+C {lab_pin.sym} 880 2000 0 0 {name=lmgcg lab=VH3}
+C {lab_pin.sym} 920 2030 0 1 {name=lmgcb lab=SKG}
+C {lab_pin.sym} 920 2000 0 1 {name=lmgcw lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2000 0 0 {name=MSKD L=1 W=1 nf=1 mult=1 ad="'1*0.29'" as="'1*0.29'" pd="'2*(1+0.29)'" ps="'2*(1+0.29)'" nrd="'0.29/1'" nrs="'0.29/1'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {sink mirror input} 1240 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 1970 0 1 {name=lmskdt lab=SKG}
+C {lab_pin.sym} 1180 2000 0 0 {name=lmskdg lab=SKG}
+C {lab_pin.sym} 1220 2030 0 1 {name=lmskdb lab=VSS}
+C {lab_pin.sym} 1220 2000 0 1 {name=lmskdw lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2000 0 0 {name=MSNK L=1 W=40 nf=1 mult=1 ad="'40*0.29'" as="'40*0.29'" pd="'2*(40+0.29)'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {output sink, four times the hold current, about 0.5 mA} 1540 1960 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1520 1970 0 1 {name=lmsnkt lab=SINK}
+C {lab_pin.sym} 1480 2000 0 0 {name=lmsnkg lab=SKG}
+C {lab_pin.sym} 1520 2030 0 1 {name=lmsnkb lab=VSS}
+C {lab_pin.sym} 1520 2000 0 1 {name=lmsnkw lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2200 0 0 {name=MXGS L=2 W=4.7 nf=1 mult=1 ad="'4.7*0.29'" as="'4.7*0.29'" pd="'2*(4.7+0.29)'" ps="'2*(4.7+0.29)'" nrd="'0.29/4.7'" nrs="'0.29/4.7'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {50 nA from the MPB mirror} 40 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2170 0 1 {name=lmxgst lab=VIN}
+C {lab_pin.sym} -20 2200 0 0 {name=lmxgsg lab=IBP1}
+C {lab_pin.sym} 20 2230 0 1 {name=lmxgsb lab=XG}
+C {lab_pin.sym} 20 2200 0 1 {name=lmxgsw lab=VIN}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2200 0 0 {name=MXG L=0.5 W=40 nf=1 mult=1 ad="'40*0.29'" as="'40*0.29'" pd="'2*(40+0.29)'" ps="'2*(40+0.29)'" nrd="'0.29/40'" nrs="'0.29/40'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {XG sits one weak-inversion Vgs above XR} 340 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 2170 0 1 {name=lmxgt lab=XG}
+C {lab_pin.sym} 280 2200 0 0 {name=lmxgg lab=XG}
+C {lab_pin.sym} 320 2230 0 1 {name=lmxgb lab=XR}
+C {lab_pin.sym} 320 2200 0 1 {name=lmxgw lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 2200 0 0 {name=MXL L=1 W=0.42 nf=1 mult=1 ad="'0.42*0.29'" as="'0.42*0.29'" pd="'2*(0.42+0.29)'" ps="'2*(0.42+0.29)'" nrd="'0.29/0.42'" nrs="'0.29/0.42'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {X2 floor: 1/190 of MXG's W/L, so it leaks about 0.3 nA at X2 = XR and holds X2 about 0.3 V below it} 640 2160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 2170 0 1 {name=lmxlt lab=VIN}
+C {lab_pin.sym} 580 2200 0 0 {name=lmxlg lab=XG}
+C {lab_pin.sym} 620 2230 0 1 {name=lmxlb lab=X2}
+C {lab_pin.sym} 620 2200 0 1 {name=lmxlw lab=VSS}
