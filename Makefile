@@ -5,15 +5,22 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLIST  = build/netlist
+LAYOUT   = build/layout
+CORE_GDS = $(LAYOUT)/liptrak_error_amp.gds
+CORE_PEX = $(LAYOUT)/liptrak_error_amp.pex.spice
 CELLS    = liptrak_bias liptrak_error_amp liptrak_pass
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING = crossings/liptrak_crossings.toml
+CROSSING_CORNERS = ss_cold_3v6,ff_hot_2v7,ss_low_rc,ff_high_rc
+CROSSING_BENCHES = iq dropout startup track loop ea_gain
 VIN     ?= 3.3
 MEAS    ?= meas.csv
 
-.PHONY: all netlist typ corners check test trim-plan trim-solve layout clean
+.PHONY: all netlist gds pex typ corners crossings check test trim-plan trim-solve layout clean
 
-all: netlist
+all: netlist gds pex
 
 # ------------------------------------------------------------------------------
 # Netlists from the xschem cells
@@ -37,18 +44,55 @@ $(NETLIST)/%.spice: xschem/%.sch
 	@grep -q "^\*\*\.ends" $@
 
 # ------------------------------------------------------------------------------
-# Simulation
+# Drawn core
 # ------------------------------------------------------------------------------
-typ: netlist
+gds: $(CORE_GDS)
+
+# Magic keeps going after a Tcl error in batch mode, so the GDS is removed
+# first and the log is searched.
+$(CORE_GDS): $(wildcard layout/*.tcl)
+	@mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/liptrak_error_amp.tcl > magic.log 2>&1
+	@! grep -E "^Error|error while|can't read|invalid command" $(LAYOUT)/magic.log
+	@test -s $@
+
+# Magic's extraction, with fingers merged and tiny wiring capacitors dropped,
+# is what every bench simulates.
+pex: $(CORE_PEX)
+
+$(CORE_PEX): $(CORE_GDS) $(NETLIST)/liptrak_error_amp.spice layout/reduce_extraction.py
+	$(SIGNOFF) extract layout/extract.toml liptrak_error_amp
+	$(PYTHON) layout/reduce_extraction.py build/extracted/liptrak_error_amp.spice $@
+
+layout: netlist gds pex
+	$(SIGNOFF) run signoff/liptrak_core.toml
 	$(SIGNOFF) sim signoff/liptrak.toml track --corner tt
 
-corners: netlist
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+typ: netlist gds pex
+	$(SIGNOFF) sim signoff/liptrak.toml track --corner tt
+
+# Each block's short bench at the crossing corners, outside CI; a bench that
+# misses a row there does not stop the others.
+crossings: netlist gds pex
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSING) $$bench --corner $(CROSSING_CORNERS) \
+	        > build/crossings/$$bench.log 2>&1 || status=1; \
+	    grep -E "^row " build/crossings/$$bench.log; \
+	done; exit $$status
+
+corners: netlist gds pex
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist gds pex test
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------------------
@@ -59,10 +103,6 @@ trim-plan:
 
 trim-solve:
 	$(PYTHON) -m liptrak.trim solve --meas $(MEAS) --out build/trim/codes.csv
-
-layout:
-	@echo "layout: the drawn core is not built yet (listed in signoff/pending)" >&2
-	@false
 
 clean:
 	rm -rf build

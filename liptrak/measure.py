@@ -176,10 +176,15 @@ def log_value_at(freq, magnitude, f0):
 def dropout(vref, vout, gate, vin, below=0.02):
     """Dropout in mV where VOUT first falls `below` VREF on a rising VREF
     sweep, with the gate voltage there in mV.  The dropout is the
-    failing value unless GATE is within GATE_LOW_V of VSS there."""
+    failing value unless GATE is within GATE_LOW_V of VSS there.  An
+    output already `below` VREF or more at the sweep's first point is out
+    of regulation there, and VIN - VOUT at that point, a lower bound of the
+    dropout, is the figure."""
     vref = _increasing(vref)
     error = vref - np.asarray(vout, dtype=float)
     rising = [x for x, sign in crossings(vref, error, below) if sign > 0]
+    if error[0] >= below:
+        rising = [vref[0]]
     if not rising:
         raise MeasureError(f"VOUT never falls {below * 1e3:g} mV below VREF")
     at = rising[0]

@@ -136,6 +136,17 @@ def test_dropout_fails_with_gate_high():
     assert gate_mv == pytest.approx(300.0)
 
 
+def test_dropout_out_of_regulation_from_the_start():
+    vref = np.linspace(2.35, 2.80, 451)
+    vout = np.minimum(vref - 0.03, 2.40)
+    figure, gate_mv = measure.dropout(vref, vout, np.full_like(vref, 0.01), 2.7)
+    # 30 mV below VREF at 2.35 V already: VIN - VOUT there is 380 mV
+    assert figure == pytest.approx(380.0, abs=1e-6)
+    assert gate_mv == pytest.approx(10.0, abs=1e-6)
+    figure, _ = measure.dropout(vref, vout, np.full_like(vref, 0.5), 2.7)
+    assert figure == measure.FAIL_HIGH
+
+
 def test_dropout_without_crossing():
     vref = np.linspace(2.35, 2.80, 451)
     with pytest.raises(MeasureError):

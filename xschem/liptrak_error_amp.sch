@@ -240,14 +240,6 @@ C {lab_pin.sym} 400 630 0 1 {name=l144 lab=GATE}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 600 600 0 0 {name=CC2 W=200 L=200 MF=1 model=cap_mim_m3_2 spiceprefix=X}
 C {lab_pin.sym} 600 570 0 1 {name=l145 lab=GATE}
 C {lab_pin.sym} 600 630 0 1 {name=l146 lab=Z}
-C {capa.sym} 800 450 0 0 {name=CWX2 m=1 value=20f}
-T {estimated wire load of X2 and Rz body} 840 440 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 420 0 1 {name=l147 lab=X2}
-C {lab_pin.sym} 800 480 0 1 {name=l148 lab=VSS}
-C {capa.sym} 800 600 0 0 {name=CWG m=1 value=0.5p}
-T {estimated MIM bottom plate to substrate} 840 590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 570 0 1 {name=l149 lab=GATE}
-C {lab_pin.sym} 800 630 0 1 {name=l150 lab=VSS}
 
 T {gate hold, anti-windup and inrush clamps} 0 750 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 850 0 0 {name=MHOLD L=0.5 W=20 nf=1 mult=1 ad="'20*0.29'" as="'20*0.29'" pd="'2*(20+0.29)'" ps="'2*(20+0.29)'" nrd="'0.29/20'" nrs="'0.29/20'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -1,0 +1,568 @@
+# ==============================================================================
+# clamps.tcl   clamp, bias mirror and GATE hold subcell
+# ==============================================================================
+
+namespace eval clamps {
+    variable defs [dict create]
+    variable devices [dict create]
+}
+
+# ------------------------------------------------------------------------------
+# Drawing helpers (all coordinates in um)
+# ------------------------------------------------------------------------------
+proc clamps::um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc clamps::rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc clamps::erase_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+proc clamps::via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc clamps::via1_field {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+proc clamps::mcon {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Tap strip 0.29 wide with li on its centre line and contacts away from the ends
+proc clamps::tap {type x1 y1 x2 y2} {
+    set contact [dict get {mvpsd mvpsc mvnsd mvnsc} $type]
+    rect $type $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        rect li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+        rect $contact [expr {$x1 + 0.5}] [expr {$yc - 0.085}] \
+            [expr {$x2 - 0.5}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect li [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+        rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.5}] \
+            [expr {$xc + 0.085}] [expr {$y2 - 0.5}]
+    }
+}
+
+# Ring given by its outer edge
+proc clamps::tap_ring {type x1 y1 x2 y2} {
+    tap $type $x1 $y1 $x2 [expr {$y1 + 0.29}]
+    tap $type $x1 [expr {$y2 - 0.29}] $x2 $y2
+    tap $type $x1 $y1 [expr {$x1 + 0.29}] $y2
+    tap $type [expr {$x2 - 0.29}] $y1 $x2 $y2
+}
+
+# Row of mcons along a horizontal tap strip, under m1 drawn separately
+proc clamps::strap {x1 x2 yc} {
+    rect mcon $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+}
+
+proc clamps::pin {net x width top} {
+    set half [expr {$width / 2.0}]
+    rect m2 [expr {$x - $half}] [expr {$top - 2.0}] [expr {$x + $half}] $top
+    label $net center m2
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# A device is known by its first strip x0 and its finger pitch.  Strip k sits
+# at x0 + k * pitch, with drains on even strips and sources on odd ones.
+proc clamps::strip {name k} {
+    variable devices
+    set device [dict get $devices $name]
+    return [expr {[dict get $device x0] + $k * [dict get $device pitch]}]
+}
+
+# pfets hang from the bottom of their diffusion with the gate row below it,
+# nfets from the top of their diffusion with the gate row above it.  Gate
+# contacts carry li only, so that drain strips can cross the gate row in m1.
+proc clamps::place {name type w l nf x0 edge} {
+    variable defs
+    variable devices
+    set key "$type $w $l $nf"
+    if {![dict exists $defs $key]} {
+        if {$type eq "pfet"} {
+            set topc 0
+            set botc 1
+        } else {
+            set topc 1
+            set botc 0
+        }
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 clamps_tmp \
+            w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc viagate 0
+        dict set defs $key [instance list celldef clamps_tmp]
+        select cell clamps_tmp
+        delete
+    }
+    set pitch [expr {$l + 0.29}]
+    set cx [expr {$x0 + $nf * $pitch / 2.0}]
+    if {$type eq "pfet"} {
+        set cy [expr {$edge + $w / 2.0 - 0.18}]
+    } else {
+        set cy [expr {$edge - $w / 2.0 + 0.155}]
+    }
+    select clear
+    getcell [dict get $defs $key] child 0 0 parent [um $cx] [um $cy]
+    identify $name
+    select clear
+    dict set devices $name [dict create nf $nf x0 $x0 pitch $pitch]
+}
+
+proc clamps::strips {name terminal y1 y2 {half 0.115}} {
+    variable devices
+    set first [expr {$terminal eq "drain" ? 0 : 1}]
+    for {set k $first} {$k <= [dict get $devices $name nf]} {incr k 2} {
+        set x [strip $name $k]
+        rect m1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
+}
+
+proc clamps::gate_bar {name y} {
+    variable devices
+    set nf [dict get $devices $name nf]
+    rect li [expr {[strip $name 0] + 0.145}] [expr {$y - 0.085}] \
+        [expr {[strip $name $nf] - 0.145}] [expr {$y + 0.085}]
+}
+
+# ------------------------------------------------------------------------------
+# Clamp cell
+# ------------------------------------------------------------------------------
+proc draw_clamps {} {
+    set cell liptrak_ea_clamp
+    set clamps::devices [dict create]
+
+    # Empty cell, even when a copy was loaded from disk
+    load $cell -force
+    select top cell
+    select area
+    delete
+
+    # ------------------------------------------------------------------------
+    # Device rows
+    # ------------------------------------------------------------------------
+    # gap is measured from the last strip of the device before.  A gate either
+    # has its own pad on the left or shares the li gate row of the device
+    # before (link).
+    #      name   w      l     nf  gap   gate  drain  gate   source
+    set pfets {
+        {MZH    4      0.5   1   0     pad   Z      BRDY   VIN}
+        {MHOLD  20     0.5   1   1.0   link  GATE   BRDY   VIN}
+        {MAWR   4      0.5   1   1.6   pad   VAR    VAR    VIN}
+        {MAWC   10     1     2   3.5   pad   IBP3   IBP3   VAR}
+        {MCG    5      0.5   1   3.5   pad   GATE   K      VIN}
+        {MSR    18.8   2     25  1.6   pad   K      IBP1   VIN}
+        {MSC    10     1     4   3.5   pad   SD     FB     SENSE}
+        {MOL    14     2     2   3.5   pad   OD     IBP1   VIN}
+        {MOL2   14     2     2   1.0   link  ODP    IBP1   VIN}
+        {MOM    10     0.5   1   1.6   pad   GATE   ODP    VIN}
+        {MOX    20     0.5   3   1.6   pad   ODN    OD     VIN}
+        {MXGS   4.7    2     1   1.6   pad   XG     IBP1   VIN}
+        {MXR    0.42   0.6   1   1.6   pad   XR     XR     VIN}
+        {MRH    18.75  0.75  4   1.6   pad   VH2    VH2    VIN}
+        {MRC    20     0.5   2   1.6   pad   VH3    VH3    VH2}
+        {MGC    20     0.5   2   1.0   link  SKG    VH3    GATE}
+    }
+    set nfets {
+        {MSD    8      2     2   0     pad   SD     SD     VSS}
+        {MSM    1      2     1   1.0   link  K      SD     VSS}
+        {MOT    2      2     1   1.6   pad   OT     IBN3   VSS}
+        {MOB_L  4      4     2   6.0   pad   VIN    REF    OT}
+        {MOA    4      4     1   1.6   pad   OD     FB     OT}
+        {MOB_R  4      4     2   1.6   pad   VIN    REF    OT}
+        {MOS    0.5    2     1   4.9   pad   ODN    IBN3   VSS}
+        {MOY    4      0.5   1   1.7   pad   ODP    ODN    VSS}
+        {MXS    2      2     1   2.41  pad   XR     IBN3   VSS}
+        {MXG    10     0.5   4   1.6   pad   XG     XG     XR}
+        {MTH    0.5    8     1   2.65  pad   VH3    IBN3   VSS}
+        {MSKD   1      1     1   1.6   pad   SKG    SKG    VSS}
+        {MSNK   10     1     4   1.6   link  SINK   SKG    VSS}
+    }
+    set pfet_x0    5.5
+    set nfet_x0    60.0
+    set own_wells  {MAWC MSC}
+
+    # Every net reaches its channel track on m2 columns of its own.  The row
+    # gaps, the MTH drain offset, the OT and VIN columns and the pin places
+    # below keep the columns of different nets at least 0.6 apart, so check
+    # them again after moving a device.
+    set drain_offset [dict create MTH 2.0]
+    set vin_x        73.0
+    set vin_straps   {6.5 100.0}
+    set vin_pins     {23.5 50.0 124.0}
+    set pins {
+        {Z 5.5} {BRDY 8.0} {GATE 10.0} {IBP3 14.0} {K 18.5} {IBP1 21.0}
+        {IBN3 68.0} {REF 76.0} {FB 81.5} {SENSE 85.5} {ODN 106.0} {XG 108.5}
+        {XR 112.5}
+    }
+
+    # ------------------------------------------------------------------------
+    # Horizontal plan
+    # ------------------------------------------------------------------------
+    set rows [dict create]
+    set columns {}
+    foreach row {pfet nfet} {
+        set x [expr {$row eq "pfet" ? $pfet_x0 : $nfet_x0}]
+        set first 1
+        foreach spec [set ${row}s] {
+            lassign $spec name w l nf gap gate drain gate_net source
+            set pitch [expr {$l + 0.29}]
+            set x0 [expr {$first ? $x : $x + $gap}]
+            set first 0
+
+            # MSNK and the SINK strap stay clear of the pfet row
+            if {$name eq "MSNK"} {
+                set x0 [expr {max($x0, $pfet_right + 1.0)}]
+            }
+            set x [expr {$x0 + $nf * $pitch}]
+            set drain_x $x0
+            if {[dict exists $drain_offset $name]} {
+                set drain_x [expr {$x0 + [dict get $drain_offset $name]}]
+            }
+            dict set rows $name [dict create row $row w $w l $l nf $nf x0 $x0 end $x \
+                pitch $pitch gap $gap gate $gate drain $drain gate_net $gate_net \
+                source $source drain_x $drain_x]
+
+            # Terminal columns.  A diode drain joins its gate pad column.
+            if {$gate eq "pad"} {
+                lappend columns [list $gate_net [expr {$x0 - 0.7}] $row gate $name]
+            }
+            if {$drain ne "SINK" && ($drain ne $gate_net || $gate ne "pad")} {
+                lappend columns [list $drain $drain_x $row drain $name]
+            }
+            if {$source ni {VIN VSS OT}} {
+                lappend columns [list $source [expr {$x0 + $pitch}] $row source $name]
+            }
+        }
+        if {$row eq "pfet"} {
+            set pfet_left  [expr {$pfet_x0 - 1.9}]
+            set pfet_right [expr {$x + 0.9}]
+        }
+    }
+
+    # OT leaves the isolated well from its source bar, clear of the MOL drain
+    lappend columns [list OT [expr {[dict get $rows MOA x0] + 1.5}] iso source MOA]
+    lappend columns [list VIN $vin_x rail rail {}]
+    foreach entry $pins {
+        lassign $entry net x
+        lappend columns [list $net $x pin pin {}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Channel tracks, packed from the bottom in order of their left ends
+    # ------------------------------------------------------------------------
+    set spans [dict create]
+    foreach column $columns {
+        lassign $column net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set order [lsort -real -index 1 [lmap net [dict keys $spans] \
+        {list $net [lindex [dict get $spans $net] 0]}]]
+    set track_ends {}
+    set track [dict create]
+    foreach entry $order {
+        set net [lindex $entry 0]
+        lassign [dict get $spans $net] x1 x2
+        set t 0
+        while {$t < [llength $track_ends] && [lindex $track_ends $t] + 0.8 > $x1} {
+            incr t
+        }
+        if {$t == [llength $track_ends]} {
+            lappend track_ends $x2
+        } else {
+            lset track_ends $t $x2
+        }
+        dict set track $net $t
+    }
+
+    # ------------------------------------------------------------------------
+    # Vertical plan, bottom up
+    # ------------------------------------------------------------------------
+    set vss_rail_top    2.0
+    set nfet_source_y   2.8
+    set nfet_top        13.4
+    set nfet_gate_y     [expr {$nfet_top + 0.275}]
+    set nfet_drain_y    [expr {$nfet_top + 0.86}]
+    set iso_source_y    [expr {$nfet_top - 4.6}]
+    set track_y0        [expr {$nfet_top + 1.7}]
+    set pfet_bottom     [expr {$track_y0 + 0.8 * ([llength $track_ends] - 1) + 2.3}]
+    set lower_tap_y     [expr {$pfet_bottom - 1.6}]
+    set pfet_drain_y    [expr {$pfet_bottom - 0.91}]
+    set pfet_gate_y     [expr {$pfet_bottom - 0.32}]
+    set pfet_source_y   [expr {$pfet_bottom + 20.75}]
+    set vin_rail_y      [expr {$pfet_bottom + 22.5}]
+    set pfet_well_top   [expr {$pfet_bottom + 23.6}]
+    set top [expr {ceil(($pfet_well_top + 0.6 + 0.29 + 0.3 + 2.0) * 2.0) / 2.0}]
+
+    set sink_x [expr {floor(([dict get $rows MSNK end] - 0.75) * 2.0) / 2.0}]
+    set vss_pins [list 2.0 45.0 [expr {$sink_x - 3.0}]]
+    set width [expr {ceil(($sink_x + 2.5) * 2.0) / 2.0}]
+
+    # Source bars of the separate wells sit just above their diffusion, so
+    # that the well taps under them stay close to it
+    dict for {name device} $rows {
+        if {$name in $own_wells} {
+            set y [expr {$pfet_bottom + [dict get $device w] + 0.75}]
+        } elseif {[dict get $device row] eq "pfet"} {
+            set y $pfet_source_y
+        } elseif {[dict get $device source] eq "OT"} {
+            set y $iso_source_y
+        } else {
+            set y $nfet_source_y
+        }
+        dict set rows $name source_y $y
+    }
+
+    # ------------------------------------------------------------------------
+    # Devices and their own wiring
+    # ------------------------------------------------------------------------
+    dict for {name device} $rows {
+        dict with device {
+            if {$row eq "pfet"} {
+                clamps::place $name pfet $w $l $nf $x0 $pfet_bottom
+                set diff_top [expr {$pfet_bottom + $w}]
+                clamps::strips $name drain $pfet_bottom [expr {$pfet_drain_y - 0.2}]
+                if {$source eq "VIN"} {
+                    clamps::strips $name source $diff_top [expr {$vin_rail_y - 1.0}]
+                } else {
+                    clamps::strips $name source $diff_top [expr {$source_y + 0.3}]
+                }
+                set gate_y $pfet_gate_y
+                set drain_y $pfet_drain_y
+            } else {
+                clamps::place $name nfet $w $l $nf $x0 $nfet_top
+                set diff_bottom [expr {$nfet_top - $w}]
+                if {$name eq "MSNK"} {
+                    # SINK carries up to 1 mA, so these strips are widened
+                    # over their whole length
+                    clamps::strips $name drain $diff_bottom [expr {$nfet_drain_y + 1.8}] 0.25
+                    clamps::strips $name source $nfet_top $vss_rail_top 0.25
+                } else {
+                    clamps::strips $name drain $nfet_top [expr {$nfet_drain_y + 0.2}]
+                    if {$source eq "VSS"} {
+                        clamps::strips $name source $diff_bottom $vss_rail_top
+                    } else {
+                        clamps::strips $name source $diff_bottom [expr {$source_y - 0.3}]
+                    }
+                }
+                set gate_y $nfet_gate_y
+                set drain_y $nfet_drain_y
+            }
+            clamps::gate_bar $name $gate_y
+
+            # Drain bar
+            set last_drain [expr {$nf - $nf % 2}]
+            set bar_x1 [expr {$x0 - 0.115}]
+            set bar_x2 [expr {max($x0 + $last_drain * $pitch + 0.115, $drain_x + 0.16)}]
+            if {$drain eq "SINK"} {
+                clamps::rect m1 [expr {$x0 - 0.25}] [expr {$drain_y - 0.2}] \
+                    [expr {$x0 + $last_drain * $pitch + 0.25}] [expr {$drain_y + 1.8}]
+            } else {
+                if {$drain eq $gate_net && $gate eq "pad"} {
+                    set bar_x1 [expr {$x0 - 0.86}]
+                    clamps::via1 [expr {$x0 - 0.7}] $drain_y
+                } else {
+                    clamps::via1 $drain_x $drain_y
+                }
+                clamps::rect m1 $bar_x1 [expr {$drain_y - 0.2}] $bar_x2 [expr {$drain_y + 0.2}]
+            }
+
+            # Source bar
+            if {$source ni {VIN VSS OT}} {
+                set last_source [expr {$nf - 1 + $nf % 2}]
+                if {$name in $own_wells} {
+                    set bar_x1 [expr {$x0 - 0.3}]
+                    set bar_x2 [expr {$end + 0.3}]
+                } else {
+                    set bar_x1 [expr {$x0 + $pitch - 0.16}]
+                    set bar_x2 [expr {$x0 + $last_source * $pitch + 0.16}]
+                }
+                clamps::rect m1 $bar_x1 [expr {$source_y - 0.3}] $bar_x2 [expr {$source_y + 0.3}]
+                clamps::via1 [expr {$x0 + $pitch}] $source_y
+            }
+
+            # Gate pad, or li across from the device before
+            if {$gate eq "pad"} {
+                set pad_x [expr {$x0 - 0.7}]
+                clamps::rect li [expr {$pad_x - 0.165}] [expr {$gate_y - 0.085}] \
+                    [expr {$x0 + 0.2}] [expr {$gate_y + 0.085}]
+                clamps::mcon $pad_x $gate_y
+                clamps::via1 $pad_x $gate_y
+            } else {
+                clamps::rect li [expr {$x0 - $gap - 0.2}] [expr {$gate_y - 0.085}] \
+                    [expr {$x0 + 0.2}] [expr {$gate_y + 0.085}]
+            }
+        }
+    }
+
+    # ------------------------------------------------------------------------
+    # Columns and channel tracks
+    # ------------------------------------------------------------------------
+    foreach column $columns {
+        lassign $column net x row terminal name
+        set track_y [expr {$track_y0 + 0.8 * [dict get $track $net]}]
+        switch -- $row/$terminal {
+            pfet/gate   {set y $pfet_gate_y}
+            pfet/drain  {set y $pfet_drain_y}
+            nfet/gate   {set y $nfet_gate_y}
+            nfet/drain  {set y $nfet_drain_y}
+            rail/rail   {set y $vin_rail_y}
+            pin/pin     {set y [expr {$top - 2.0}]}
+            default     {set y [dict get $rows $name source_y]}
+        }
+        if {$row eq "iso" || $row eq "rail"} {
+            clamps::via1 $x $y
+        }
+        clamps::rect m2 [expr {$x - 0.16}] [expr {min($y, $track_y) - 0.16}] \
+            [expr {$x + 0.16}] [expr {max($y, $track_y) + 0.16}]
+        clamps::via1 $x $track_y
+    }
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        set track_y [expr {$track_y0 + 0.8 * [dict get $track $net]}]
+        clamps::rect m1 [expr {$x1 - 0.2}] [expr {$track_y - 0.2}] \
+            [expr {$x2 + 0.2}] [expr {$track_y + 0.2}]
+    }
+
+    # ------------------------------------------------------------------------
+    # Supply rails
+    # ------------------------------------------------------------------------
+    clamps::rect m1 0.3 0 [expr {$width - 0.3}] $vss_rail_top
+    clamps::rect m1 $pfet_left [expr {$vin_rail_y - 1.0}] $pfet_right [expr {$vin_rail_y + 1.0}]
+
+    # ------------------------------------------------------------------------
+    # Wells of the pfet row
+    # ------------------------------------------------------------------------
+    # The VIN well keeps 2.0 from each separate well (nwell.8).  A second tap
+    # row under the drain bars keeps every p-diffusion within 15 um of an
+    # n-tap (LU.3).  It is tied to VIN where the VIN column and straps cross.
+    set well_y1 [expr {$lower_tap_y - 0.5}]
+    clamps::rect nwell $pfet_left $well_y1 $pfet_right $pfet_well_top
+    set cuts {}
+    foreach name $own_wells {
+        set x1 [expr {[dict get $rows $name x0] - 0.145}]
+        set x2 [expr {[dict get $rows $name end] + 0.145}]
+        set tap_y [dict get $rows $name source_y]
+        clamps::erase_rect nwell [expr {$x1 - 2.5}] $well_y1 [expr {$x2 + 2.5}] $pfet_well_top
+        clamps::rect nwell [expr {$x1 - 0.5}] [expr {$pfet_bottom - 0.6}] \
+            [expr {$x2 + 0.5}] [expr {$tap_y + 0.5}]
+        clamps::tap mvnsd $x1 [expr {$tap_y - 0.145}] $x2 [expr {$tap_y + 0.145}]
+        clamps::strap [expr {$x1 + 0.35}] [expr {$x2 - 0.35}] $tap_y
+        lappend cuts [expr {$x1 - 2.5}] [expr {$x2 + 2.5}]
+    }
+    set tap_x1 [expr {$pfet_left + 0.5}]
+    foreach {cut1 cut2} [concat $cuts [expr {$pfet_right - 0.5}] 0] {
+        set tap_x2 [expr {$cut1 - 0.5}]
+        if {$tap_x2 - $tap_x1 > 2.0} {
+            foreach y [list $vin_rail_y $lower_tap_y] {
+                clamps::tap mvnsd $tap_x1 [expr {$y - 0.145}] $tap_x2 [expr {$y + 0.145}]
+            }
+            clamps::strap [expr {$tap_x1 + 0.5}] [expr {$tap_x2 - 0.5}] $vin_rail_y
+        }
+        set tap_x1 [expr {max($tap_x1, $cut2 + 0.5)}]
+    }
+    foreach x [concat $vin_x $vin_straps] {
+        clamps::mcon $x $lower_tap_y
+        clamps::via1 $x $lower_tap_y
+    }
+    foreach x $vin_straps {
+        clamps::via1 $x $vin_rail_y
+        clamps::rect m2 [expr {$x - 0.16}] $lower_tap_y [expr {$x + 0.16}] $vin_rail_y
+    }
+
+    # ------------------------------------------------------------------------
+    # Isolated p-well of MOA and MOB
+    # ------------------------------------------------------------------------
+    # p-tap ring on OT inside, n-well ring on VIN outside, deep n-well under
+    # both.  The 1.6 wide n-well ring overlaps the deep n-well edge by 0.45
+    # outside and 1.15 inside, and its tap keeps 0.76 from the p-tap ring.
+    set ring_x1 [expr {[dict get $rows MOB_L x0] - 1.7}]
+    set ring_x2 [expr {[dict get $rows MOB_R end] + 0.94}]
+    set ring_y1 [expr {$iso_source_y - 0.145}]
+    set ring_y2 [expr {$nfet_top + 0.89}]
+    clamps::tap_ring mvpsd $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    clamps::rect m1 [expr {$ring_x1 + 0.3}] [expr {$iso_source_y - 0.3}] \
+        [expr {$ring_x2 - 0.3}] [expr {$iso_source_y + 0.3}]
+    clamps::strap [expr {$ring_x1 + 0.5}] [expr {$ring_x2 - 0.5}] $iso_source_y
+
+    set well_x1 [expr {$ring_x1 - 1.73}]
+    set well_x2 [expr {$ring_x2 + 1.73}]
+    set well_y1 [expr {$ring_y1 - 1.73}]
+    set well_y2 [expr {$ring_y2 + 1.73}]
+    clamps::rect nwell $well_x1 $well_y1 $well_x2 $well_y2
+    clamps::erase_rect nwell [expr {$ring_x1 - 0.13}] [expr {$ring_y1 - 0.13}] \
+        [expr {$ring_x2 + 0.13}] [expr {$ring_y2 + 0.13}]
+    clamps::rect dnwell [expr {$well_x1 + 0.45}] [expr {$well_y1 + 0.45}] \
+        [expr {$well_x2 - 0.45}] [expr {$well_y2 - 0.45}]
+    clamps::tap_ring mvnsd [expr {$well_x1 + 0.65}] [expr {$well_y1 + 0.65}] \
+        [expr {$well_x2 - 0.65}] [expr {$well_y2 - 0.65}]
+
+    # n-well ring to VIN through the MOB_L drain bar
+    set tie_x [expr {$well_x1 + 0.795}]
+    clamps::rect m1 [expr {$tie_x - 0.16}] [expr {$nfet_drain_y - 0.2}] \
+        [dict get $rows MOB_L x0] [expr {$nfet_drain_y + 0.2}]
+    clamps::mcon $tie_x $nfet_drain_y
+
+    # ------------------------------------------------------------------------
+    # Substrate ring and wide straps
+    # ------------------------------------------------------------------------
+    clamps::tap_ring mvpsd 0 0 $width [expr {$top - 2.3}]
+    clamps::strap 0.5 [expr {$width - 0.5}] 0.145
+
+    foreach x $vss_pins {
+        clamps::rect m2 [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$top - 2.0}]
+        clamps::via1_field [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$vss_rail_top - 0.1}]
+    }
+    foreach x $vin_pins {
+        clamps::rect m2 [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
+            [expr {$x + 1.0}] [expr {$top - 2.0}]
+        clamps::via1_field [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
+            [expr {$x + 1.0}] [expr {$vin_rail_y + 0.9}]
+    }
+
+    # SINK straight up from the MSNK drain bar
+    clamps::rect m2 [expr {$sink_x - 1.0}] [expr {$nfet_drain_y - 0.2}] \
+        [expr {$sink_x + 1.0}] [expr {$top - 2.0}]
+    clamps::via1_field [expr {$sink_x - 1.0}] [expr {$nfet_drain_y - 0.2}] \
+        [expr {$sink_x + 1.0}] [expr {$nfet_drain_y + 1.8}]
+
+    # ------------------------------------------------------------------------
+    # Pins
+    # ------------------------------------------------------------------------
+    set pin_list {}
+    foreach x $vss_pins {lappend pin_list [list VSS $x 2.0]}
+    foreach x $vin_pins {lappend pin_list [list VIN $x 2.0]}
+    foreach entry $pins {lappend pin_list [list {*}$entry 0.6]}
+    lappend pin_list [list SINK $sink_x 2.0]
+    set pin_list [lsort -real -index 1 $pin_list]
+    foreach entry $pin_list {
+        clamps::pin {*}$entry $top
+    }
+
+    select clear
+    set ::liptrak_pins($cell) $pin_list
+    set ::liptrak_size($cell) [list [format %.3f $width] [format %.3f $top]]
+}
