@@ -118,10 +118,10 @@ while pass < 4
     let count = fine_count
   end
   let load_a = light_a
-  optran 0 0 0 1u 4m 0
+  optran 0 0 0 1u 1.5m 0
   if pass > 1
     let load_a = heavy_a
-    optran 0 0 0 1u 2m 0
+    optran 0 0 0 1u 1m 0
   end
   alter iload dc = $&load_a
   let fine = pass = 1 | pass = 3

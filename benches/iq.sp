@@ -57,8 +57,9 @@ echo "vin $&vin_v" > iq_op.txt
 echo "iload $&load_a" >> iq_op.txt
 
 * Newton does not find the operating point from zero, and gmin and
-* source stepping fail, so it comes from 3 ms of transient.
-optran 0 0 0 1u 3m 0
+* source stepping fail, so it comes from 1.5 ms of transient, five times
+* the slowest start-up with the output sink.
+optran 0 0 0 1u 1.5m 0
 save v(vout) i(vin) v(xdut.brdy)
 tran 2u 2m
 let supply_a = -i(vin)

@@ -55,9 +55,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Newton does not find this operating point from zero, and gmin and
-* source stepping fail, so the point comes from 3 ms of transient.
+* source stepping fail, so the point comes from 1.5 ms of transient, five
+* times the slowest start-up with the output sink.
 save v(vout) v(fb) v(vref) v(xdut.gate) v(xdut.brdy)
-optran 0 0 0 1u 3m 0
+optran 0 0 0 1u 1.5m 0
 op
 let vin_v = @vin[dc]
 let vout_v = v(vout)
@@ -70,7 +71,7 @@ echo "vout $&vout_v" >> loop_op.txt
 echo "gate $&gate_v" >> loop_op.txt
 echo "brdy $&brdy_v" >> loop_op.txt
 
-ac dec 40 1e-4 1e9
+ac dec 20 1e-4 1e9
 let loop_gain = -v(vout)/v(fb)
 let gain_re = real(loop_gain)
 let gain_im = imag(loop_gain)

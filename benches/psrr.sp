@@ -47,9 +47,10 @@ set wr_singlescale
 set wr_vecnames
 
 * Newton does not find this operating point from zero, and gmin and
-* source stepping fail, so the point comes from 3 ms of transient.
+* source stepping fail, so the point comes from 1.5 ms of transient, five
+* times the slowest start-up with the output sink.
 save v(vout) v(vref) v(xdut.gate) v(xdut.drain) v(xdut.brdy)
-optran 0 0 0 1u 3m 0
+optran 0 0 0 1u 1.5m 0
 op
 let vin_v = @vin[dc]
 let vref_v = v(vref)
