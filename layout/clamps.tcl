@@ -7,24 +7,6 @@ namespace eval clamps {
     variable devices [dict create]
 }
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (all coordinates in um)
-# ------------------------------------------------------------------------------
-proc clamps::um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc clamps::rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc clamps::erase_rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    erase $layer
-}
-
 proc clamps::via1 {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -43,41 +25,9 @@ proc clamps::mcon {x y} {
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# Tap strip 0.29 wide with li on its centre line and contacts away from the ends
-proc clamps::tap {type x1 y1 x2 y2} {
-    set contact [dict get {mvpsd mvpsc mvnsd mvnsc} $type]
-    rect $type $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        rect li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
-        rect $contact [expr {$x1 + 0.5}] [expr {$yc - 0.085}] \
-            [expr {$x2 - 0.5}] [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        rect li [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
-        rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.5}] \
-            [expr {$xc + 0.085}] [expr {$y2 - 0.5}]
-    }
-}
-
-# Ring given by its outer edge
-proc clamps::tap_ring {type x1 y1 x2 y2} {
-    tap $type $x1 $y1 $x2 [expr {$y1 + 0.29}]
-    tap $type $x1 [expr {$y2 - 0.29}] $x2 $y2
-    tap $type $x1 $y1 [expr {$x1 + 0.29}] $y2
-    tap $type [expr {$x2 - 0.29}] $y1 $x2 $y2
-}
-
 # Row of mcons along a horizontal tap strip, under m1 drawn separately
 proc clamps::strap {x1 x2 yc} {
     rect mcon $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
-}
-
-proc clamps::pin {net x width top} {
-    set half [expr {$width / 2.0}]
-    rect m2 [expr {$x - $half}] [expr {$top - 2.0}] [expr {$x + $half}] $top
-    label $net center m2
-    port make
 }
 
 # ------------------------------------------------------------------------------
@@ -378,7 +328,7 @@ proc draw_clamps {} {
             set bar_x1 [expr {$x0 - 0.115}]
             set bar_x2 [expr {max($x0 + $last_drain * $pitch + 0.115, $drain_x + 0.16)}]
             if {$drain eq "SINK"} {
-                clamps::rect m1 [expr {$x0 - 0.25}] [expr {$drain_y - 0.2}] \
+                rect m1 [expr {$x0 - 0.25}] [expr {$drain_y - 0.2}] \
                     [expr {$x0 + $last_drain * $pitch + 0.25}] [expr {$drain_y + 1.8}]
             } else {
                 if {$drain eq $gate_net && $gate eq "pad"} {
@@ -387,7 +337,7 @@ proc draw_clamps {} {
                 } else {
                     clamps::via1 $drain_x $drain_y
                 }
-                clamps::rect m1 $bar_x1 [expr {$drain_y - 0.2}] $bar_x2 [expr {$drain_y + 0.2}]
+                rect m1 $bar_x1 [expr {$drain_y - 0.2}] $bar_x2 [expr {$drain_y + 0.2}]
             }
 
             # Source bar
@@ -400,19 +350,19 @@ proc draw_clamps {} {
                     set bar_x1 [expr {$x0 + $pitch - 0.16}]
                     set bar_x2 [expr {$x0 + $last_source * $pitch + 0.16}]
                 }
-                clamps::rect m1 $bar_x1 [expr {$source_y - 0.3}] $bar_x2 [expr {$source_y + 0.3}]
+                rect m1 $bar_x1 [expr {$source_y - 0.3}] $bar_x2 [expr {$source_y + 0.3}]
                 clamps::via1 [expr {$x0 + $pitch}] $source_y
             }
 
             # Gate pad, or li across from the device before
             if {$gate eq "pad"} {
                 set pad_x [expr {$x0 - 0.7}]
-                clamps::rect li [expr {$pad_x - 0.165}] [expr {$gate_y - 0.085}] \
+                rect li [expr {$pad_x - 0.165}] [expr {$gate_y - 0.085}] \
                     [expr {$x0 + 0.2}] [expr {$gate_y + 0.085}]
                 clamps::mcon $pad_x $gate_y
                 clamps::via1 $pad_x $gate_y
             } else {
-                clamps::rect li [expr {$x0 - $gap - 0.2}] [expr {$gate_y - 0.085}] \
+                rect li [expr {$x0 - $gap - 0.2}] [expr {$gate_y - 0.085}] \
                     [expr {$x0 + 0.2}] [expr {$gate_y + 0.085}]
             }
         }
@@ -436,22 +386,22 @@ proc draw_clamps {} {
         if {$row eq "iso" || $row eq "rail"} {
             clamps::via1 $x $y
         }
-        clamps::rect m2 [expr {$x - 0.16}] [expr {min($y, $track_y) - 0.16}] \
+        rect m2 [expr {$x - 0.16}] [expr {min($y, $track_y) - 0.16}] \
             [expr {$x + 0.16}] [expr {max($y, $track_y) + 0.16}]
         clamps::via1 $x $track_y
     }
     dict for {net span} $spans {
         lassign $span x1 x2
         set track_y [expr {$track_y0 + 0.8 * [dict get $track $net]}]
-        clamps::rect m1 [expr {$x1 - 0.2}] [expr {$track_y - 0.2}] \
+        rect m1 [expr {$x1 - 0.2}] [expr {$track_y - 0.2}] \
             [expr {$x2 + 0.2}] [expr {$track_y + 0.2}]
     }
 
     # ------------------------------------------------------------------------
     # Supply rails
     # ------------------------------------------------------------------------
-    clamps::rect m1 0.3 0 [expr {$width - 0.3}] $vss_rail_top
-    clamps::rect m1 $pfet_left [expr {$vin_rail_y - 1.0}] $pfet_right [expr {$vin_rail_y + 1.0}]
+    rect m1 0.3 0 [expr {$width - 0.3}] $vss_rail_top
+    rect m1 $pfet_left [expr {$vin_rail_y - 1.0}] $pfet_right [expr {$vin_rail_y + 1.0}]
 
     # ------------------------------------------------------------------------
     # Wells of the pfet row
@@ -460,16 +410,16 @@ proc draw_clamps {} {
     # row under the drain bars keeps every p-diffusion within 15 um of an
     # n-tap (LU.3).  It is tied to VIN where the VIN column and straps cross.
     set well_y1 [expr {$lower_tap_y - 0.5}]
-    clamps::rect nwell $pfet_left $well_y1 $pfet_right $pfet_well_top
+    rect nwell $pfet_left $well_y1 $pfet_right $pfet_well_top
     set cuts {}
     foreach name $own_wells {
         set x1 [expr {[dict get $rows $name x0] - 0.145}]
         set x2 [expr {[dict get $rows $name end] + 0.145}]
         set tap_y [dict get $rows $name source_y]
-        clamps::erase_rect nwell [expr {$x1 - 2.5}] $well_y1 [expr {$x2 + 2.5}] $pfet_well_top
-        clamps::rect nwell [expr {$x1 - 0.5}] [expr {$pfet_bottom - 0.6}] \
+        erase_rect nwell [expr {$x1 - 2.5}] $well_y1 [expr {$x2 + 2.5}] $pfet_well_top
+        rect nwell [expr {$x1 - 0.5}] [expr {$pfet_bottom - 0.6}] \
             [expr {$x2 + 0.5}] [expr {$tap_y + 0.5}]
-        clamps::tap mvnsd $x1 [expr {$tap_y - 0.145}] $x2 [expr {$tap_y + 0.145}]
+        tap mvnsd $x1 [expr {$tap_y - 0.145}] $x2 [expr {$tap_y + 0.145}]
         clamps::strap [expr {$x1 + 0.35}] [expr {$x2 - 0.35}] $tap_y
         lappend cuts [expr {$x1 - 2.5}] [expr {$x2 + 2.5}]
     }
@@ -478,7 +428,7 @@ proc draw_clamps {} {
         set tap_x2 [expr {$cut1 - 0.5}]
         if {$tap_x2 - $tap_x1 > 2.0} {
             foreach y [list $vin_rail_y $lower_tap_y] {
-                clamps::tap mvnsd $tap_x1 [expr {$y - 0.145}] $tap_x2 [expr {$y + 0.145}]
+                tap mvnsd $tap_x1 [expr {$y - 0.145}] $tap_x2 [expr {$y + 0.145}]
             }
             clamps::strap [expr {$tap_x1 + 0.5}] [expr {$tap_x2 - 0.5}] $vin_rail_y
         }
@@ -490,7 +440,7 @@ proc draw_clamps {} {
     }
     foreach x $vin_straps {
         clamps::via1 $x $vin_rail_y
-        clamps::rect m2 [expr {$x - 0.16}] $lower_tap_y [expr {$x + 0.16}] $vin_rail_y
+        rect m2 [expr {$x - 0.16}] $lower_tap_y [expr {$x + 0.16}] $vin_rail_y
     }
 
     # ------------------------------------------------------------------------
@@ -503,8 +453,8 @@ proc draw_clamps {} {
     set ring_x2 [expr {[dict get $rows MOB_R end] + 0.94}]
     set ring_y1 [expr {$iso_source_y - 0.145}]
     set ring_y2 [expr {$nfet_top + 0.89}]
-    clamps::tap_ring mvpsd $ring_x1 $ring_y1 $ring_x2 $ring_y2
-    clamps::rect m1 [expr {$ring_x1 + 0.3}] [expr {$iso_source_y - 0.3}] \
+    tap_ring mvpsd $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    rect m1 [expr {$ring_x1 + 0.3}] [expr {$iso_source_y - 0.3}] \
         [expr {$ring_x2 - 0.3}] [expr {$iso_source_y + 0.3}]
     clamps::strap [expr {$ring_x1 + 0.5}] [expr {$ring_x2 - 0.5}] $iso_source_y
 
@@ -512,39 +462,39 @@ proc draw_clamps {} {
     set well_x2 [expr {$ring_x2 + 1.73}]
     set well_y1 [expr {$ring_y1 - 1.73}]
     set well_y2 [expr {$ring_y2 + 1.73}]
-    clamps::rect nwell $well_x1 $well_y1 $well_x2 $well_y2
-    clamps::erase_rect nwell [expr {$ring_x1 - 0.13}] [expr {$ring_y1 - 0.13}] \
+    rect nwell $well_x1 $well_y1 $well_x2 $well_y2
+    erase_rect nwell [expr {$ring_x1 - 0.13}] [expr {$ring_y1 - 0.13}] \
         [expr {$ring_x2 + 0.13}] [expr {$ring_y2 + 0.13}]
-    clamps::rect dnwell [expr {$well_x1 + 0.45}] [expr {$well_y1 + 0.45}] \
+    rect dnwell [expr {$well_x1 + 0.45}] [expr {$well_y1 + 0.45}] \
         [expr {$well_x2 - 0.45}] [expr {$well_y2 - 0.45}]
-    clamps::tap_ring mvnsd [expr {$well_x1 + 0.65}] [expr {$well_y1 + 0.65}] \
+    tap_ring mvnsd [expr {$well_x1 + 0.65}] [expr {$well_y1 + 0.65}] \
         [expr {$well_x2 - 0.65}] [expr {$well_y2 - 0.65}]
 
     # n-well ring to VIN through the MOB_L drain bar
     set tie_x [expr {$well_x1 + 0.795}]
-    clamps::rect m1 [expr {$tie_x - 0.16}] [expr {$nfet_drain_y - 0.2}] \
+    rect m1 [expr {$tie_x - 0.16}] [expr {$nfet_drain_y - 0.2}] \
         [dict get $rows MOB_L x0] [expr {$nfet_drain_y + 0.2}]
     clamps::mcon $tie_x $nfet_drain_y
 
     # ------------------------------------------------------------------------
     # Substrate ring and wide straps
     # ------------------------------------------------------------------------
-    clamps::tap_ring mvpsd 0 0 $width [expr {$top - 2.3}]
+    tap_ring mvpsd 0 0 $width [expr {$top - 2.3}]
     clamps::strap 0.5 [expr {$width - 0.5}] 0.145
 
     foreach x $vss_pins {
-        clamps::rect m2 [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$top - 2.0}]
+        rect m2 [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$top - 2.0}]
         clamps::via1_field [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$vss_rail_top - 0.1}]
     }
     foreach x $vin_pins {
-        clamps::rect m2 [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
+        rect m2 [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
             [expr {$x + 1.0}] [expr {$top - 2.0}]
         clamps::via1_field [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
             [expr {$x + 1.0}] [expr {$vin_rail_y + 0.9}]
     }
 
     # SINK straight up from the MSNK drain bar
-    clamps::rect m2 [expr {$sink_x - 1.0}] [expr {$nfet_drain_y - 0.2}] \
+    rect m2 [expr {$sink_x - 1.0}] [expr {$nfet_drain_y - 0.2}] \
         [expr {$sink_x + 1.0}] [expr {$top - 2.0}]
     clamps::via1_field [expr {$sink_x - 1.0}] [expr {$nfet_drain_y - 0.2}] \
         [expr {$sink_x + 1.0}] [expr {$nfet_drain_y + 1.8}]
@@ -559,7 +509,7 @@ proc draw_clamps {} {
     lappend pin_list [list SINK $sink_x 2.0]
     set pin_list [lsort -real -index 1 $pin_list]
     foreach entry $pin_list {
-        clamps::pin {*}$entry $top
+        pin {*}$entry $top
     }
 
     select clear

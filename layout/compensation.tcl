@@ -6,18 +6,6 @@ namespace eval compensation {
     variable defs [dict create]
 }
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (all coordinates in um)
-# ------------------------------------------------------------------------------
-proc compensation::um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc compensation::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
 # Contact of the given size centred on (x, y), with both metals padded
 proc compensation::via {type x y} {
     set half  [expr {[dict get {via1 0.26 via2 0.28 via3 0.32} $type] / 2.0}]
@@ -87,13 +75,6 @@ proc compensation::strap {x1 y1 x2 y2} {
         set xc [expr {($x1 + $x2) / 2.0}]
         rect mcon [expr {$xc - 0.085}] [expr {$y1 + 0.1}] [expr {$xc + 0.085}] [expr {$y2 - 0.1}]
     }
-}
-
-proc compensation::pin {net x width top} {
-    set half [expr {$width / 2.0}]
-    rect m2 [expr {$x - $half}] [expr {$top - 2.0}] [expr {$x + $half}] $top
-    label $net center m2
-    port make
 }
 
 # ------------------------------------------------------------------------------
@@ -224,9 +205,9 @@ proc draw_compensation {} {
     compensation::strap 1.5 [expr {$vin_tap_y0 + 0.06}] 3.7 [expr {$vin_tap_y0 + 0.23}]
     foreach dx {-0.79 0.79} {
         set x [expr {$ms2_x + $dx}]
-        compensation::rect m1 [expr {$x - 0.115}] $rail_y0 [expr {$x + 0.115}] $ms2_bot
+        rect m1 [expr {$x - 0.115}] $rail_y0 [expr {$x + 0.115}] $ms2_bot
     }
-    compensation::rect nwell 1.0 [expr {$vin_tap_y0 - 0.33}] 4.2 [expr {$ms2_y + 5.33}]
+    rect nwell 1.0 [expr {$vin_tap_y0 - 0.33}] 4.2 [expr {$ms2_y + 5.33}]
 
     # Drain down to GATE
     set gate_x $ms2_x
@@ -246,13 +227,13 @@ proc draw_compensation {} {
     set well_x1 [expr {$mcl_x + 1.12}]
     compensation::tap mvnsd [expr {$maw_x - 0.5}] [expr {$band - 0.89}] \
         [expr {$mcl_x + 0.79}] [expr {$band - 0.6}]
-    compensation::rect mcon [expr {$maw_x - 0.2}] [expr {$band - 0.83}] \
+    rect mcon [expr {$maw_x - 0.2}] [expr {$band - 0.83}] \
         [expr {$mcl_x + 0.49}] [expr {$band - 0.66}]
-    compensation::rect nwell $well_x0 [expr {$maw_y - 5.62}] $well_x1 [expr {$band - 0.27}]
+    rect nwell $well_x0 [expr {$maw_y - 5.62}] $well_x1 [expr {$band - 0.27}]
 
     # Sources up to the X2 bus
-    compensation::rect m1 [expr {$maw_x - 0.5}] [expr {$maw_y + 5.03}] [expr {$maw_x + 0.5}] $bus_y0
-    compensation::rect m1 [expr {$mcl_x - 0.76}] [expr {$mcl_y + 1.9}] [expr {$mcl_x - 0.53}] $bus_y0
+    rect m1 [expr {$maw_x - 0.5}] [expr {$maw_y + 5.03}] [expr {$maw_x + 0.5}] $bus_y0
+    rect m1 [expr {$mcl_x - 0.76}] [expr {$mcl_y + 1.9}] [expr {$mcl_x - 0.53}] $bus_y0
 
     # Drains to the VSS tap strip on the right of the well
     set vss_tap_x0 [expr {$mcl_x + 1.55}]
@@ -261,15 +242,15 @@ proc draw_compensation {} {
     compensation::tap mvpsd $vss_tap_x0 [expr {$maw_y - 5.8}] $vss_tap_x1 [expr {$band - 1.5}]
     compensation::strap [expr {$vss_tap_xc - 0.085}] [expr {$maw_y - 5.7}] \
         [expr {$vss_tap_xc + 0.085}] [expr {$band - 1.7}]
-    compensation::rect m1 [expr {$maw_x - 0.5}] [expr {$maw_y - 5.26}] $vss_tap_x1 [expr {$maw_y - 5.03}]
-    compensation::rect m1 [expr {$mcl_x + 0.53}] [expr {$mcl_y + 0.4}] $vss_tap_x1 [expr {$mcl_y + 1.0}]
+    rect m1 [expr {$maw_x - 0.5}] [expr {$maw_y - 5.26}] $vss_tap_x1 [expr {$maw_y - 5.03}]
+    rect m1 [expr {$mcl_x + 0.53}] [expr {$mcl_y + 0.4}] $vss_tap_x1 [expr {$mcl_y + 1.0}]
 
     # Gates up to their pins
     compensation::via via1 $ibp3_pin [expr {$maw_y + 3.0}]
-    compensation::rect m2 [expr {$ibp3_pin - 0.13}] [expr {$maw_y + 3.0}] [expr {$ibp3_pin + 0.13}] $band
+    rect m2 [expr {$ibp3_pin - 0.13}] [expr {$maw_y + 3.0}] [expr {$ibp3_pin + 0.13}] $band
     set k_y [expr {$mcl_y - 2.32}]
     compensation::via via1 $mcl_x $k_y
-    compensation::rect m2 [expr {$mcl_x - 0.13}] $k_y [expr {$mcl_x + 0.13}] $band
+    rect m2 [expr {$mcl_x - 0.13}] $k_y [expr {$mcl_x + 0.13}] $band
 
     # ------------------------------------------------------------------------
     # X2 clamps MXW and MXL, turned so that their X2 side faces the bus
@@ -281,23 +262,23 @@ proc draw_compensation {} {
     set mxl_y [expr {$band - 2.3}]
     compensation::fet MXL nfet 0.42 1 1 90 $mxl_x $mxl_y top
 
-    compensation::rect m1 [expr {$mxw_x - 0.5}] [expr {$mxw_y + 0.28}] [expr {$mxw_x + 0.5}] $bus_y0
-    compensation::rect m1 [expr {$mxl_x - 0.21}] [expr {$mxl_y + 0.53}] [expr {$mxl_x + 0.21}] $bus_y0
+    rect m1 [expr {$mxw_x - 0.5}] [expr {$mxw_y + 0.28}] [expr {$mxw_x + 0.5}] $bus_y0
+    rect m1 [expr {$mxl_x - 0.21}] [expr {$mxl_y + 0.53}] [expr {$mxl_x + 0.21}] $bus_y0
 
     # XR from the lower side, ODN and XG from the gate pads
     compensation::via via1 $mxw_x [expr {$mxw_y - 0.395}]
-    compensation::rect m2 [expr {$mxw_x - 0.13}] [expr {$mxw_y - 0.395}] [expr {$mxw_x + 0.13}] $band
+    rect m2 [expr {$mxw_x - 0.13}] [expr {$mxw_y - 0.395}] [expr {$mxw_x + 0.13}] $band
     set odn_x [expr {$mxw_x + 0.775}]
     compensation::via via1 $odn_x $mxw_y
-    compensation::rect m2 [expr {$odn_x - 0.13}] $mxw_y [expr {$odn_x + 0.13}] [expr {$band - 0.15}]
-    compensation::rect m2 [expr {$odn_x - 0.13}] [expr {$band - 0.45}] \
+    rect m2 [expr {$odn_x - 0.13}] $mxw_y [expr {$odn_x + 0.13}] [expr {$band - 0.15}]
+    rect m2 [expr {$odn_x - 0.13}] [expr {$band - 0.45}] \
         [expr {$odn_pin + 0.3}] [expr {$band - 0.15}]
-    compensation::rect m2 [expr {$odn_pin - 0.3}] [expr {$band - 0.45}] [expr {$odn_pin + 0.3}] $band
+    rect m2 [expr {$odn_pin - 0.3}] [expr {$band - 0.45}] [expr {$odn_pin + 0.3}] $band
     compensation::via via1 $xg_pin $mxl_y
-    compensation::rect m2 [expr {$xg_pin - 0.13}] $mxl_y [expr {$xg_pin + 0.13}] $band
+    rect m2 [expr {$xg_pin - 0.13}] $mxl_y [expr {$xg_pin + 0.13}] $band
 
     # MXL drain down to the VIN rail
-    compensation::rect m1 [expr {$mxl_x - 0.21}] $rail_y0 [expr {$mxl_x + 0.21}] [expr {$mxl_y - 0.53}]
+    rect m1 [expr {$mxl_x - 0.21}] $rail_y0 [expr {$mxl_x + 0.21}] [expr {$mxl_y - 0.53}]
 
     # ------------------------------------------------------------------------
     # Rz, terminals at the top, X2 on the left leg and Z on the right
@@ -312,24 +293,24 @@ proc draw_compensation {} {
     set rz_x2 [expr {$rz_x - 1.245}]
     set rz_z  [expr {$rz_x + 1.245}]
     foreach x [list $rz_x2 $rz_z] {
-        compensation::rect mcon [expr {$x - 0.085}] [expr {$band - 1.6}] [expr {$x + 0.085}] [expr {$band - 1.3}]
-        compensation::rect m1 [expr {$x - 0.175}] [expr {$band - 1.66}] [expr {$x + 0.175}] $bus_y0
+        rect mcon [expr {$x - 0.085}] [expr {$band - 1.6}] [expr {$x + 0.085}] [expr {$band - 1.3}]
+        rect m1 [expr {$x - 0.175}] [expr {$band - 1.66}] [expr {$x + 0.175}] $bus_y0
     }
 
     # X2 bus
-    compensation::rect m1 [expr {$x2_pin - 0.3}] $bus_y0 [expr {$rz_x2 + 0.175}] $bus_y1
+    rect m1 [expr {$x2_pin - 0.3}] $bus_y0 [expr {$rz_x2 + 0.175}] $bus_y1
     compensation::via via1 $x2_pin [expr {($bus_y0 + $bus_y1) / 2.0}]
-    compensation::rect m2 [expr {$x2_pin - 0.3}] [expr {$bus_y0 + 0.1}] [expr {$x2_pin + 0.3}] $band
+    rect m2 [expr {$x2_pin - 0.3}] [expr {$bus_y0 + 0.1}] [expr {$x2_pin + 0.3}] $band
 
     # Z over to its pin and down into the Cc plate
-    compensation::rect m1 [expr {$rz_z - 0.175}] $bus_y0 [expr {$z_pin + 0.2}] $bus_y1
+    rect m1 [expr {$rz_z - 0.175}] $bus_y0 [expr {$z_pin + 0.2}] $bus_y1
     compensation::via via1 $z_pin [expr {($bus_y0 + $bus_y1) / 2.0}]
     set z_via_y [expr {$cc_top - 1.5}]
-    compensation::rect m2 [expr {$z_pin - 0.3}] [expr {$z_via_y - 0.3}] [expr {$z_pin + 0.3}] $band
+    rect m2 [expr {$z_pin - 0.3}] [expr {$z_via_y - 0.3}] [expr {$z_pin + 0.3}] $band
     compensation::via via2 $z_pin $z_via_y
-    compensation::rect m3 [expr {$z_pin - 0.5}] [expr {$z_via_y - 0.5}] [expr {$z_pin + 0.5}] [expr {$z_via_y + 0.9}]
+    rect m3 [expr {$z_pin - 0.5}] [expr {$z_via_y - 0.5}] [expr {$z_pin + 0.5}] [expr {$z_via_y + 0.9}]
     compensation::via via3 $z_pin [expr {$z_via_y + 0.45}]
-    compensation::rect m4 [expr {$z_pin - 0.5}] [expr {$z_via_y - 0.5}] $cc_x0 [expr {$z_via_y + 1.0}]
+    rect m4 [expr {$z_pin - 0.5}] [expr {$z_via_y - 0.5}] $cc_x0 [expr {$z_via_y + 1.0}]
 
     # Ring straps on VSS, the top of the ring under the VSS pin
     set ring_x0 [expr {$rz_x - 2.19}]
@@ -340,24 +321,24 @@ proc draw_compensation {} {
         [expr {$ring_x1 - 0.06}] [expr {$band - 1.55}]
     compensation::strap [expr {$vss_pin - 0.7}] [expr {$band - 0.53}] \
         [expr {$vss_pin + 0.4}] [expr {$band - 0.36}]
-    compensation::rect via1 [expr {$vss_pin - 0.7}] [expr {$band - 0.575}] \
+    rect via1 [expr {$vss_pin - 0.7}] [expr {$band - 0.575}] \
         [expr {$vss_pin + 0.4}] [expr {$band - 0.315}]
-    compensation::rect m2 [expr {$vss_pin - 1.0}] [expr {$band - 0.65}] [expr {$vss_pin + 1.0}] $band
+    rect m2 [expr {$vss_pin - 1.0}] [expr {$band - 0.65}] [expr {$vss_pin + 1.0}] $band
 
     # Clamp drains over to the ring
     set link_y [expr {$band - 4.5}]
     compensation::via via1 $vss_tap_xc $link_y
     compensation::via via1 [expr {$ring_x0 + 0.145}] $link_y
-    compensation::rect m2 [expr {$vss_tap_xc - 0.13}] [expr {$link_y - 0.2}] \
+    rect m2 [expr {$vss_tap_xc - 0.13}] [expr {$link_y - 0.2}] \
         [expr {$ring_x0 + 0.275}] [expr {$link_y + 0.2}]
 
     # ------------------------------------------------------------------------
     # VIN rail and pin
     # ------------------------------------------------------------------------
-    compensation::rect m1 1.5 $rail_y0 [expr {$mxl_x + 0.21}] $rail_y1
+    rect m1 1.5 $rail_y0 [expr {$mxl_x + 0.21}] $rail_y1
     set vin_x [expr {$vin_pin + 0.6}]
     compensation::via via1 $vin_x [expr {($rail_y0 + $rail_y1) / 2.0}]
-    compensation::rect m2 [expr {$vin_x - 0.2}] $rail_y0 [expr {$vin_x + 0.2}] $band
+    rect m2 [expr {$vin_x - 0.2}] $rail_y0 [expr {$vin_x + 0.2}] $band
 
     # ------------------------------------------------------------------------
     # Second stage pull-down MK2 (nf 6) and its mirror input MKB
@@ -371,7 +352,7 @@ proc draw_compensation {} {
     }
     foreach x $strips k {0 1 0 1 0 1 0} {
         if {$k == 0} {
-            compensation::rect m1 [expr {$x - 0.115}] 0.2 [expr {$x + 0.115}] [expr {$mk2_y - 9.9}]
+            rect m1 [expr {$x - 0.115}] 0.2 [expr {$x + 0.115}] [expr {$mk2_y - 9.9}]
         } else {
             compensation::via via1 $x $mk2_y
         }
@@ -380,24 +361,24 @@ proc draw_compensation {} {
     set ibn3_y1 [expr {$mk2_y + 10.55}]
     set mkb_x [expr {$mk2_x + 8.7}]
     set mkb_y 19.5
-    compensation::rect m1 [expr {$mk2_x - 6.705}] $ibn3_y0 [expr {$mkb_x + 1.4}] $ibn3_y1
+    rect m1 [expr {$mk2_x - 6.705}] $ibn3_y0 [expr {$mkb_x + 1.4}] $ibn3_y1
 
     compensation::fet MKB nfet 2 2 1 90 $mkb_x $mkb_y top
-    compensation::rect m1 [expr {$mkb_x - 1.0}] [expr {$mkb_y + 1.03}] [expr {$mkb_x + 1.0}] $ibn3_y1
-    compensation::rect m1 [expr {$mkb_x + 1.16}] $mkb_y [expr {$mkb_x + 1.39}] $ibn3_y1
-    compensation::rect m1 [expr {$mkb_x - 0.3}] 0.2 [expr {$mkb_x + 0.3}] [expr {$mkb_y - 1.03}]
+    rect m1 [expr {$mkb_x - 1.0}] [expr {$mkb_y + 1.03}] [expr {$mkb_x + 1.0}] $ibn3_y1
+    rect m1 [expr {$mkb_x + 1.16}] $mkb_y [expr {$mkb_x + 1.39}] $ibn3_y1
+    rect m1 [expr {$mkb_x - 0.3}] 0.2 [expr {$mkb_x + 0.3}] [expr {$mkb_y - 1.03}]
 
     # IBN3 up to its pin
     compensation::via via1 $ibn3_pin [expr {($ibn3_y0 + $ibn3_y1) / 2.0}]
-    compensation::rect m2 [expr {$ibn3_pin - 0.2}] $ibn3_y0 [expr {$ibn3_pin + 0.2}] $band
+    rect m2 [expr {$ibn3_pin - 0.2}] $ibn3_y0 [expr {$ibn3_pin + 0.2}] $band
 
     # GATE: MS2 drain down to the MK2 drains, then into the Cc sheet
-    compensation::rect m2 [expr {$gate_x - 0.13}] [expr {$mk2_y - 0.2}] \
+    rect m2 [expr {$gate_x - 0.13}] [expr {$mk2_y - 0.2}] \
         [expr {$gate_x + 0.13}] [expr {$ms2_bot + 0.6}]
     set gate_via_x [expr {$cc_x0 - 1.5}]
-    compensation::rect m2 [expr {$gate_x - 0.13}] [expr {$mk2_y - 0.2}] \
+    rect m2 [expr {$gate_x - 0.13}] [expr {$mk2_y - 0.2}] \
         [expr {$gate_via_x + 0.3}] [expr {$mk2_y + 0.2}]
-    compensation::rect m3 [expr {$cc_x0 - 2.0}] [expr {$mk2_y - 0.6}] $cc_x0 [expr {$mk2_y + 0.6}]
+    rect m3 [expr {$cc_x0 - 2.0}] [expr {$mk2_y - 0.6}] $cc_x0 [expr {$mk2_y + 0.6}]
     compensation::via via2 $gate_via_x $mk2_y
 
     # ------------------------------------------------------------------------
@@ -406,7 +387,7 @@ proc draw_compensation {} {
     compensation::tap mvpsd 0 0 [expr {$ring_x1 + 0.2}] 0.29
     compensation::strap 0.3 0.06 [expr {$ring_x1 - 0.1}] 0.23
     compensation::tap mvpsd 0 0 0.29 [expr {$band - 1.5}] 0.6
-    compensation::rect m1 [expr {$ring_x1 - 0.35}] 0.1 [expr {$ring_x1 + 0.06}] [expr {$rz_bot + 0.5}]
+    rect m1 [expr {$ring_x1 - 0.35}] 0.1 [expr {$ring_x1 + 0.06}] [expr {$rz_bot + 0.5}]
     compensation::tap mvpsd 1.0 [expr {$ibn3_y1 + 0.5}] [expr {$ring_x1 - 0.5}] [expr {$ibn3_y1 + 0.79}]
 
     # ------------------------------------------------------------------------
@@ -415,10 +396,10 @@ proc draw_compensation {} {
     set gate_pins {}
     foreach j {1 4 7} {
         set x [expr {round(([lindex $col_x $j] + 12.5) * 2.0) / 2.0}]
-        compensation::rect m3 [expr {$x - 1.0}] $cc_top [expr {$x + 1.0}] [expr {$cc_top + 1.2}]
-        compensation::rect via2 [expr {$x - 0.86}] [expr {$cc_top + 0.56}] \
+        rect m3 [expr {$x - 1.0}] $cc_top [expr {$x + 1.0}] [expr {$cc_top + 1.2}]
+        rect via2 [expr {$x - 0.86}] [expr {$cc_top + 0.56}] \
             [expr {$x + 0.86}] [expr {$cc_top + 0.84}]
-        compensation::rect m2 [expr {$x - 1.0}] [expr {$cc_top + 0.4}] [expr {$x + 1.0}] $band
+        rect m2 [expr {$x - 1.0}] [expr {$cc_top + 0.4}] [expr {$x + 1.0}] $band
         lappend gate_pins [list GATE $x 2.0]
     }
 
@@ -430,7 +411,7 @@ proc draw_compensation {} {
         [list ODN $odn_pin 0.6] [list XG $xg_pin 0.6] [list VSS $vss_pin 2.0] \
         [list Z $z_pin 0.6] {*}$gate_pins]
     foreach entry $pins {
-        compensation::pin {*}$entry $top
+        pin {*}$entry $top
     }
 
     select clear

@@ -6,6 +6,57 @@
 # rows with their pin edges facing a channel of met3 tracks, one track per
 # net, and a riser joins each pin to its track.
 
+# ------------------------------------------------------------------------------
+# Drawing primitives shared by the parts, um
+# ------------------------------------------------------------------------------
+proc um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc erase_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+# Tap strip 0.29 wide with li on its centre line and contacts away from the ends
+proc tap {type x1 y1 x2 y2} {
+    set contact [dict get {mvpsd mvpsc mvnsd mvnsc} $type]
+    rect $type $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        rect li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+        rect $contact [expr {$x1 + 0.5}] [expr {$yc - 0.085}] \
+            [expr {$x2 - 0.5}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        rect li [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
+        rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.5}] \
+            [expr {$xc + 0.085}] [expr {$y2 - 0.5}]
+    }
+}
+
+# Ring given by its outer edge
+proc tap_ring {type x1 y1 x2 y2} {
+    tap $type $x1 $y1 $x2 [expr {$y1 + 0.29}]
+    tap $type $x1 [expr {$y2 - 0.29}] $x2 $y2
+    tap $type $x1 $y1 [expr {$x1 + 0.29}] $y2
+    tap $type [expr {$x2 - 0.29}] $y1 $x2 $y2
+}
+
+# Pin of a part: met2, 2 um tall, its top on the part's top edge
+proc pin {net x width top} {
+    set half [expr {$width / 2.0}]
+    rect m2 [expr {$x - $half}] [expr {$top - 2.0}] [expr {$x + $half}] $top
+    label $net center m2
+    port make
+}
+
 set here [file dirname [file normalize [info script]]]
 foreach part {trim_dac input_stage clamps compensation} {
     source [file join $here $part.tcl]
@@ -49,15 +100,6 @@ set supplies     {VSS VIN}
 # ports of the subcircuit, in its order
 set ports {VIN VSS REF FB GATE SENSE IBN1 IBN2 IBN3 IBP1 IBP2 IBP3 BRDY
            TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 SINK}
-
-proc um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
 
 # ------------------------------------------------------------------------------
 # Placement

@@ -6,23 +6,6 @@ namespace eval trim_dac {
     variable defs [dict create]
 }
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (all coordinates in um)
-# ------------------------------------------------------------------------------
-proc trim_dac::um {value} {
-    return [format "%.3fum" $value]
-}
-
-proc trim_dac::rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc trim_dac::erase_rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    erase $layer
-}
-
 proc trim_dac::via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
@@ -47,43 +30,11 @@ proc trim_dac::device {name type w l orient x y {contact top}} {
     select clear
 }
 
-# Tap strip 0.29 wide with li on its centre line and contacts away from the ends
-proc trim_dac::tap {type x1 y1 x2 y2} {
-    set contact [dict get {mvpsd mvpsc mvnsd mvnsc} $type]
-    rect $type $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        rect li $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
-        rect $contact [expr {$x1 + 0.5}] [expr {$yc - 0.085}] \
-            [expr {$x2 - 0.5}] [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        rect li [expr {$xc - 0.085}] $y1 [expr {$xc + 0.085}] $y2
-        rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.5}] \
-            [expr {$xc + 0.085}] [expr {$y2 - 0.5}]
-    }
-}
-
-# Ring given by its outer edge
-proc trim_dac::tap_ring {type x1 y1 x2 y2} {
-    tap $type $x1 $y1 $x2 [expr {$y1 + 0.29}]
-    tap $type $x1 [expr {$y2 - 0.29}] $x2 $y2
-    tap $type $x1 $y1 [expr {$x1 + 0.29}] $y2
-    tap $type [expr {$x2 - 0.29}] $y1 $x2 $y2
-}
-
 # m1 over a horizontal tap strip, tied down by a row of mcons
 proc trim_dac::strap {x1 x2 y1 y2} {
     set yc [expr {($y1 + $y2) / 2.0}]
     rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.06}] [expr {$x2 + 0.06}] [expr {$y2 + 0.06}]
     rect mcon $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
-}
-
-proc trim_dac::pin {net x width top} {
-    set half [expr {$width / 2.0}]
-    rect m2 [expr {$x - $half}] [expr {$top - 2.0}] [expr {$x + $half}] $top
-    label $net center m2
-    port make
 }
 
 # ------------------------------------------------------------------------------
@@ -260,31 +211,31 @@ proc draw_trim_dac {side} {
     # devices.
     foreach j {0 33} {
         set x [lindex $unit_x $j]
-        trim_dac::rect m1 [expr {$x + $unit_y0}] [expr {$unit_y - $unit_half - 0.26}] \
+        rect m1 [expr {$x + $unit_y0}] [expr {$unit_y - $unit_half - 0.26}] \
             [expr {$x + $unit_g1}] [expr {$unit_y - $unit_half + 0.02}]
-        trim_dac::rect m1 [expr {$x + $unit_y0}] [expr {$unit_y + $unit_half - 0.02}] \
+        rect m1 [expr {$x + $unit_y0}] [expr {$unit_y + $unit_half - 0.02}] \
             [expr {$x + $unit_g1}] [expr {$unit_y + $unit_half + 0.26}]
     }
 
     # REF gate bus
-    trim_dac::rect m2 [expr {$x_ref - 0.2}] [expr {$unit_y - 0.2}] \
+    rect m2 [expr {$x_ref - 0.2}] [expr {$unit_y - 0.2}] \
         [expr {[lindex $unit_x 32] + $unit_gc + 0.2}] [expr {$unit_y + 0.2}]
-    trim_dac::rect m2 [expr {$x_ref - 0.2}] [expr {$unit_y - 0.2}] \
+    rect m2 [expr {$x_ref - 0.2}] [expr {$unit_y - 0.2}] \
         [expr {$x_ref + 0.2}] [expr {$top - 2.0}]
     for {set j 1} {$j < 33} {incr j} {
         set x [expr {[lindex $unit_x $j] + $unit_gc}]
         trim_dac::via1 $x $unit_y
-        trim_dac::rect m1 [expr {$x - 0.13}] [expr {$unit_y - 0.16}] \
+        rect m1 [expr {$x - 0.13}] [expr {$unit_y - 0.16}] \
             [expr {$x + 0.13}] [expr {$unit_y + 0.16}]
     }
 
     # Unit guard ring, its bottom side carrying the TAIL bus
     set ring_inner_y0 [expr {$ring_y0 + 0.29}]
-    trim_dac::tap_ring $ring_tap $ring_x0 $ring_y0 $ring_x1 $ring_top
+    tap_ring $ring_tap $ring_x0 $ring_y0 $ring_x1 $ring_top
     trim_dac::strap [expr {$ring_x0 + 0.5}] [expr {$ring_x1 - 0.5}] $ring_y0 $ring_inner_y0
-    trim_dac::rect m1 [expr {$x_tail - 0.2}] [expr {$ring_y0 - 0.06}] \
+    rect m1 [expr {$x_tail - 0.2}] [expr {$ring_y0 - 0.06}] \
         [expr {$ring_x1 - 0.44}] [expr {$unit_y - $unit_half - 0.26}]
-    trim_dac::rect m1 [expr {$x_tail - 0.2}] [expr {$ring_y0 - 0.06}] \
+    rect m1 [expr {$x_tail - 0.2}] [expr {$ring_y0 - 0.06}] \
         [expr {$x_tail + 0.2}] [expr {$top - 2.14}]
 
     if {$side eq "n"} {
@@ -292,20 +243,20 @@ proc draw_trim_dac {side} {
         set well_x0 [expr {$ring_x0 - 0.13 - 1.6}]
         set well_x1 [expr {$ring_x1 + 0.13 + 1.6}]
         set well_y0 [expr {$ring_y0 - 0.13 - 1.6}]
-        trim_dac::rect dnwell [expr {$well_x0 + 0.45}] [expr {$well_y0 + 0.45}] \
+        rect dnwell [expr {$well_x0 + 0.45}] [expr {$well_y0 + 0.45}] \
             [expr {$well_x1 - 0.45}] [expr {$well_inner_top + 1.15}]
-        trim_dac::tap mvnsd [expr {$well_x0 + 0.65}] [expr {$well_y0 + 0.65}] \
+        tap mvnsd [expr {$well_x0 + 0.65}] [expr {$well_y0 + 0.65}] \
             [expr {$well_x0 + 0.94}] $low_y1
-        trim_dac::tap mvnsd [expr {$well_x1 - 0.94}] [expr {$well_y0 + 0.65}] \
+        tap mvnsd [expr {$well_x1 - 0.94}] [expr {$well_y0 + 0.65}] \
             [expr {$well_x1 - 0.65}] $low_y1
-        trim_dac::tap mvnsd [expr {$well_x0 + 0.65}] [expr {$well_y0 + 0.65}] \
+        tap mvnsd [expr {$well_x0 + 0.65}] [expr {$well_y0 + 0.65}] \
             [expr {$well_x1 - 0.65}] [expr {$well_y0 + 0.94}]
-        trim_dac::tap mvnsd [expr {$well_x0 + 0.65}] $low_y0 [expr {$x_low + 0.5}] $low_y1
+        tap mvnsd [expr {$well_x0 + 0.65}] $low_y0 [expr {$x_low + 0.5}] $low_y1
     } else {
         # Unit n-well on TAIL, then the VSS strip that ties the switch rows
-        trim_dac::rect nwell [expr {$ring_x0 - 0.33}] [expr {$ring_y0 - 0.33}] \
+        rect nwell [expr {$ring_x0 - 0.33}] [expr {$ring_y0 - 0.33}] \
             [expr {$ring_x1 + 0.33}] [expr {$ring_top + 0.33}]
-        trim_dac::tap mvpsd 0 $low_y0 $width $low_y1
+        tap mvpsd 0 $low_y0 $width $low_y1
     }
 
     # ------------------------------------------------------------------------
@@ -327,34 +278,34 @@ proc draw_trim_dac {side} {
         trim_dac::device MSBd$unit_name $switch 1 0.5 180 $x $sb_y
 
         # Drain trunk from the unit to both switches
-        trim_dac::rect m1 [expr {$x - 0.66}] [expr {$unit_y + $unit_half + 0.03}] \
+        rect m1 [expr {$x - 0.66}] [expr {$unit_y + $unit_half + 0.03}] \
             [expr {$x - 0.43}] [expr {$sb_y - $sw_y0}]
 
         # Outputs down to the A bus and up to the B bus
-        trim_dac::rect m1 [expr {$x + 0.265}] [expr {$side_a_y - 0.16}] \
+        rect m1 [expr {$x + 0.265}] [expr {$side_a_y - 0.16}] \
             [expr {$x + 0.525}] [expr {$sa_y + $sw_y0}]
         trim_dac::via1 [expr {$x + 0.395}] $side_a_y
-        trim_dac::rect m1 [expr {$x + 0.265}] [expr {$sb_y - $sw_y0}] \
+        rect m1 [expr {$x + 0.265}] [expr {$sb_y - $sw_y0}] \
             [expr {$x + 0.525}] [expr {$sideb_y + 0.16}]
         trim_dac::via1 [expr {$x + 0.395}] $sideb_y
 
         # Gates to their tracks
         set ya [dict get $track_y $net_a]
-        trim_dac::rect m1 [expr {$x - 0.13}] [expr {$sa_y + $sw_g0}] \
+        rect m1 [expr {$x - 0.13}] [expr {$sa_y + $sw_g0}] \
             [expr {$x + 0.13}] [expr {$ya + 0.16}]
         trim_dac::via1 $x $ya
         set yb [dict get $track_y $net_b]
-        trim_dac::rect m1 [expr {$x - 0.13}] [expr {$yb - 0.16}] \
+        rect m1 [expr {$x - 0.13}] [expr {$yb - 0.16}] \
             [expr {$x + 0.13}] [expr {$sb_y - $sw_g0}]
         trim_dac::via1 $x $yb
     }
     set first_sw [expr {[lindex $unit_x 1] + $sw_offset}]
-    trim_dac::rect m2 [expr {$x_sidea - 0.2}] [expr {$side_a_y - 0.2}] \
+    rect m2 [expr {$x_sidea - 0.2}] [expr {$side_a_y - 0.2}] \
         [expr {$last_sw + 0.6}] [expr {$side_a_y + 0.2}]
     trim_dac::via1 $x_sidea $side_a_y
-    trim_dac::rect m1 [expr {$x_sidea - 0.2}] [expr {$side_a_y - 0.2}] \
+    rect m1 [expr {$x_sidea - 0.2}] [expr {$side_a_y - 0.2}] \
         [expr {$x_sidea + 0.2}] [expr {$top - 2.14}]
-    trim_dac::rect m2 [expr {$first_sw + 0.2}] [expr {$sideb_y - 0.2}] \
+    rect m2 [expr {$first_sw + 0.2}] [expr {$sideb_y - 0.2}] \
         [expr {$last_sw + 0.6}] [expr {$sideb_y + 0.2}]
 
     # ------------------------------------------------------------------------
@@ -375,22 +326,22 @@ proc draw_trim_dac {side} {
             [expr {$g - $high_gc}] $inv_high
 
         # Sources to the rails
-        trim_dac::rect m1 [expr {$g + $low_d0}] [expr {$inv_low - 0.88}] \
+        rect m1 [expr {$g + $low_d0}] [expr {$inv_low - 0.88}] \
             [expr {$g + $low_d1}] [expr {$inv_low - 0.28}]
-        trim_dac::rect m1 [expr {$g + $high_d0}] [expr {$inv_high + 0.28}] \
+        rect m1 [expr {$g + $high_d0}] [expr {$inv_high + 0.28}] \
             [expr {$g + $high_d1}] [expr {$inv_high + 0.88}]
 
         # Drain and gate links
-        trim_dac::rect m1 [expr {$g - 0.76}] [expr {$inv_low + 0.28}] \
+        rect m1 [expr {$g - 0.76}] [expr {$inv_low + 0.28}] \
             [expr {$g - 0.5}] [expr {$inv_high - 0.28}]
         set gate_top [expr {$stage == 0 ? $inv_high + 0.58 : $inv_high + 0.23}]
-        trim_dac::rect m1 [expr {$g - 0.13}] [expr {$inv_low - 0.23}] \
+        rect m1 [expr {$g - 0.13}] [expr {$inv_low - 0.23}] \
             [expr {$g + 0.13}] $gate_top
 
         if {$stage == 0} {
             set out bitb$bit
             trim_dac::via1 $g [expr {$inv_high + 0.42}]
-            trim_dac::rect m2 [expr {$g - 0.13}] [expr {$inv_high + 0.26}] \
+            rect m2 [expr {$g - 0.13}] [expr {$inv_high + 0.26}] \
                 [expr {$g + 0.13}] [expr {$top - 2.0}]
         } else {
             set out bit$bit
@@ -409,9 +360,9 @@ proc draw_trim_dac {side} {
     trim_dac::strap [expr {[lindex $inv_x 0] - 1.32}] [expr {$x_low + 0.5}] $low_y0 $low_y1
     if {$side eq "n"} {
         # Run on to the outer ring so that the ring is tied to VSS in li
-        trim_dac::tap $high_tap [expr {$inv_x0 - 0.9}] $high_y0 $width $high_y1
+        tap $high_tap [expr {$inv_x0 - 0.9}] $high_y0 $width $high_y1
     } else {
-        trim_dac::tap $high_tap [expr {$inv_x0 - 0.9}] $high_y0 [expr {$inv_x9 + 1.3}] $high_y1
+        tap $high_tap [expr {$inv_x0 - 0.9}] $high_y0 [expr {$inv_x9 + 1.3}] $high_y1
     }
     trim_dac::strap [expr {$inv_x0 - 0.9}] [expr {$inv_x9 + 1.3}] $high_y0 $high_y1
 
@@ -419,18 +370,18 @@ proc draw_trim_dac {side} {
     dict set track_x1 tie_a [expr {$x_low + 0.5}]
     dict set track_x1 tie_b [expr {$inv_x9 + 1.16}]
     set tie_b_y [dict get $track_y tie_b]
-    trim_dac::rect m1 [expr {$inv_x9 + 0.87}] [expr {$tie_b_y - 0.16}] \
+    rect m1 [expr {$inv_x9 + 0.87}] [expr {$tie_b_y - 0.16}] \
         [expr {$inv_x9 + 1.13}] $high_y1
     trim_dac::via1 [expr {$inv_x9 + 1.0}] $tie_b_y
-    trim_dac::rect m2 [expr {$x_low - 0.5}] [expr {$low_yc - 0.2}] \
+    rect m2 [expr {$x_low - 0.5}] [expr {$low_yc - 0.2}] \
         [expr {$x_low + 0.5}] [expr {$top - 2.0}]
-    trim_dac::rect via1 [expr {$x_low - 0.45}] [expr {$low_yc - 0.13}] \
+    rect via1 [expr {$x_low - 0.45}] [expr {$low_yc - 0.13}] \
         [expr {$x_low + 0.45}] [expr {$low_yc + 0.13}]
 
     # Each track stops just past its last via
     foreach net $track_nets {
         set y [dict get $track_y $net]
-        trim_dac::rect m2 [expr {$first_sw - 0.3}] [expr {$y - 0.13}] \
+        rect m2 [expr {$first_sw - 0.3}] [expr {$y - 0.13}] \
             [dict get $track_x1 $net] [expr {$y + 0.13}]
     }
 
@@ -440,30 +391,30 @@ proc draw_trim_dac {side} {
     set high_dev_y0 [expr {$inv_high - 0.54}]
     if {$side eq "n"} {
         set notch_x [expr {$inv_x0 + $high_d0 - 0.34}]
-        trim_dac::rect nwell $well_x0 $well_y0 $well_x1 $well_inner_top
-        trim_dac::rect nwell $well_x0 $well_inner_top [expr {$x_low + 0.83}] \
+        rect nwell $well_x0 $well_y0 $well_x1 $well_inner_top
+        rect nwell $well_x0 $well_inner_top [expr {$x_low + 0.83}] \
             [expr {$sb_y - $sw_y0 + 0.33}]
-        trim_dac::erase_rect nwell [expr {$ring_x0 - 0.13}] [expr {$ring_y0 - 0.13}] \
+        erase_rect nwell [expr {$ring_x0 - 0.13}] [expr {$ring_y0 - 0.13}] \
             [expr {$ring_x1 + 0.13}] $well_inner_top
-        trim_dac::erase_rect nwell $notch_x [expr {$high_dev_y0 - 0.34}] $width $top
+        erase_rect nwell $notch_x [expr {$high_dev_y0 - 0.34}] $width $top
     } else {
-        trim_dac::rect nwell [expr {$inv_x0 + $high_d0 - 0.33}] [expr {$high_dev_y0 - 0.33}] \
+        rect nwell [expr {$inv_x0 + $high_d0 - 0.33}] [expr {$high_dev_y0 - 0.33}] \
             [expr {$inv_x9 + 1.63}] [expr {$high_y1 + 0.33}]
     }
 
     # Substrate ring on VSS around the whole cell
-    trim_dac::tap_ring mvpsd 0 0 $width $outer_top
+    tap_ring mvpsd 0 0 $width $outer_top
 
     # ------------------------------------------------------------------------
     # Pins
     # ------------------------------------------------------------------------
     foreach x [list $x_tail $x_sidea] {
         trim_dac::via1 $x [expr {$top - 2.3}]
-        trim_dac::rect m2 [expr {$x - 0.13}] [expr {$top - 2.46}] \
+        rect m2 [expr {$x - 0.13}] [expr {$top - 2.46}] \
             [expr {$x + 0.13}] [expr {$top - 2.0}]
     }
     set x_sideb [expr {round(([lindex $unit_x 16] + [lindex $unit_x 17]) / 2.0 / 0.5) * 0.5}]
-    trim_dac::rect m2 [expr {$x_sideb - 0.2}] $sideb_y [expr {$x_sideb + 0.2}] [expr {$top - 2.0}]
+    rect m2 [expr {$x_sideb - 0.2}] $sideb_y [expr {$x_sideb + 0.2}] [expr {$top - 2.0}]
 
     set pins [list [list REF $x_ref 0.6] [list TAIL $x_tail 0.6] [list $side_a $x_sidea 0.6] \
         [list $side_b $x_sideb 0.6]]
@@ -473,14 +424,14 @@ proc draw_trim_dac {side} {
             lappend pins [list TRIM[expr {4 - $c / 2}] $g 0.6]
         } else {
             trim_dac::via1 $g [expr {($high_y0 + $high_y1) / 2.0}]
-            trim_dac::rect m2 [expr {$g - 0.13}] [expr {$high_y0 - 0.1}] \
+            rect m2 [expr {$g - 0.13}] [expr {$high_y0 - 0.1}] \
                 [expr {$g + 0.13}] [expr {$top - 2.0}]
             lappend pins [list $high_net $g 0.6]
         }
     }
     lappend pins [list $low_net $x_low 2.0]
     foreach entry $pins {
-        trim_dac::pin {*}$entry $top
+        pin {*}$entry $top
     }
 
     select clear
