@@ -66,6 +66,7 @@ SETTLE_SHARE    = 0.3
 MAX_SLOPE_V_S   = 1.0
 DRIFT_V_S       = 5.0
 TAIL_S          = 1e-3
+TAIL_WINDOW_S   = 100e-6
 
 # transient
 TSTEP_S         = 2e-6
@@ -399,9 +400,11 @@ def sample(name, table, segments, held=False):
 
     A trim step feeds the solver, so it must have settled. A held point at
     0.1 mA may still creep on the loop's light-load tail, whose time constant
-    is below TAIL_S, so what is left to move (slope times TAIL_S) is carried
-    with the point and added to its error, and only a slope above DRIFT_V_S
-    counts as unsettled.
+    is below TAIL_S, so its settled error lies between the error now and the
+    error plus slope times TAIL_S. The slope is taken over the last
+    TAIL_WINDOW_S, where the tail is already flattening. That movement is
+    carried with the point, and only a slope above DRIFT_V_S counts as
+    unsettled.
     """
     moments = table["time"]
     if len(moments) < 2 or np.any(np.diff(moments) <= 0):
@@ -425,13 +428,14 @@ def sample(name, table, segments, held=False):
             raise BenchError(f"{where}: bias not ready, v(xdut.brdy) = {brdy:.3f} V "
                              f"at VIN {vin:.3f} V")
         # V/s and mV/ms are the same unit.
-        slope = window_slope(moments, error, stop - SETTLE_SHARE * item["hold_s"], stop)
+        span = TAIL_WINDOW_S if held else SETTLE_SHARE * item["hold_s"]
+        slope = window_slope(moments, error, stop - span, stop)
         if not abs(slope) < limit:
             unsettled.append(f"{where}: VOUT - VREF moves {slope:+.3f} mV/ms")
         vout = window_mean(moments, table["v(vout)"], *window)
         measured.append(dict(point, vout_v=vout,
                              error_v=window_mean(moments, error, *window),
-                             left_v=abs(slope) * TAIL_S if held else 0.0))
+                             left_v=slope * TAIL_S if held else 0.0))
     if unsettled:
         raise UnsettledError(f"{len(unsettled)} point(s) not settled, limit "
                              f"{limit:g} mV/ms:\n  " + "\n  ".join(unsettled))
@@ -463,7 +467,8 @@ def window_slope(moments, values, start, stop, points=200):
 def worst_tracking(points):
     if not points:
         raise BenchError("no held point to judge the tracking")
-    return max(abs(point["error_v"]) + point["left_v"] for point in points)
+    return max(max(abs(point["error_v"]), abs(point["error_v"] + point["left_v"]))
+               for point in points)
 
 
 def load_regulation(points):
@@ -548,7 +553,7 @@ def run(setup):
     held = simulate(setup, "trim_hold", setup["temp"], setup["vdd"], schedule, held=True)
     trim.write_steps(folder / "trim_held.csv", held, ("vin_v", "vref_v", "iload_a", "code_n",
                                                       "code_p", "vout_v", "error_v", "left_v"))
-    report("tail_mv", f"{max(point['left_v'] for point in held) * 1e3:.4f}")
+    report("tail_mv", f"{max(abs(point['left_v']) for point in held) * 1e3:.4f}")
     report("tracking_error_mv", f"{worst_tracking(held) * 1e3:.4f}")
     report("load_regulation_mv", f"{load_regulation(held) * 1e3:.4f}")
 

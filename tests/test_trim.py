@@ -463,8 +463,13 @@ def test_held_point_carries_what_is_left_to_move():
     segments = short_schedule()
     measured = bench.sample("hold", run_table(segments, [1.0e-3, 0.0, -0.5e-3], slope=-2.0),
                             segments, held=True)
-    assert [point["left_v"] for point in measured] == pytest.approx([2.0e-3, 2.0e-3], abs=2e-5)
-    assert bench.worst_tracking(measured) == pytest.approx(3.0e-3, abs=3e-5)
+    assert [point["left_v"] for point in measured] == pytest.approx([-2.0e-3, -2.0e-3], abs=2e-5)
+    # the first point may settle anywhere from +1 mV to -1 mV, the second
+    # from -0.5 mV to -2.5 mV
+    assert bench.worst_tracking(measured) == pytest.approx(2.5e-3, abs=3e-5)
+    measured = bench.sample("hold", run_table(segments, [1.0e-3, 0.0, -0.5e-3], slope=-0.5),
+                            segments, held=True)
+    assert bench.worst_tracking(measured) == pytest.approx(1.0e-3, abs=3e-5)
     with pytest.raises(bench.UnsettledError, match="(?s)2 point.*limit 5 mV/ms"):
         bench.sample("hold", run_table(segments, [0.0, 0.0, 0.0], slope=6.0), segments,
                      held=True)
@@ -528,10 +533,13 @@ def test_tracking_takes_the_worst(order):
     errors = [0.4e-3, -2.6e-3, 1.9e-3]
     points = [dict(bench_point(), error_v=error, left_v=0.0) for error in errors[::order]]
     assert bench.worst_tracking(points) == pytest.approx(2.6e-3, abs=1e-12)
-    lefts = [0.0, 0.1e-3, 0.8e-3]
+    lefts = [0.0, -0.1e-3, 0.8e-3]
     points = [dict(bench_point(), error_v=error, left_v=left)
               for error, left in list(zip(errors, lefts))[::order]]
     assert bench.worst_tracking(points) == pytest.approx(2.7e-3, abs=1e-12)
+    points = [dict(bench_point(), error_v=error, left_v=-left)
+              for error, left in list(zip(errors, lefts))[::order]]
+    assert bench.worst_tracking(points) == pytest.approx(2.6e-3, abs=1e-12)
     with pytest.raises(bench.BenchError):
         bench.worst_tracking([])
 
