@@ -211,12 +211,242 @@ and fails if the crossing lies outside the window. At ss_cold it prints
 handover_v = 1.264 V, a tail sum within 1.12 of constant and a spread of
 2.3 dB (ea_gain bench, ss_cold).
 
-2. Margins
+2. Repairs after the review of the first circuit
+================================================
+
+Each repair below was made on the schematic and measured with
+``signoff sim signoff/liptrak.toml BENCH`` at tt, ss_cold and ff_hot.
+
+2.1 Wind-up after the inrush
+----------------------------
+
+Every start-up overshot by 33 mV to 53 mV at the end of the inrush. The
+loop then drove GATE to VIN, the output could fall only at the 0.1 mA
+load, and GATE had to slew back through Cc before the loop took over, so
+the output undershot by 13 mV to 27 mV and settled after up to 949 us
+(startup bench, ss_cold, 125 C, 1 us ramp). A sink alone would keep
+discharging while GATE slews back, and a hold alone would leave nothing to
+discharge the output.
+
+The output is now caught. MRH, two fingers of the pass device at 62 nA,
+sets VH2, the level of GATE at about 20 uA of pass current, and MGC,
+matched to MRC at the same current, takes MS2's excess once GATE rises past
+it. That current is mirrored forty times by MSKD and MSNK into SINK, which
+the top level ties to DRAIN. In regulation GATE sits about 50 mV below VH2
+at 0.1 mA, and the sink draws under 1 uA. While the hold acts, MXL holds X2
+about 0.3 V below its regulating level XR, so the first stage cannot wind
+up behind the hold; MXL is 1/190 of MXG's W/L and leaks about 0.3 nA into
+X2 at X2 = XR. Because the trip is a pass current inside the loop, not a
+voltage comparison against VREF, it needs no offset margin and works over
+the whole common-mode range.
+
+A first sink of four times the hold current drew only about 50 uA and
+still took 580 us at tt, 125 C. At forty times, the worst settling fell to
+290 us (ss_cold, 125 C, 1 us ramp), with overshoot of 31 mV to 60 mV and
+undershoot of 10 mV or less in every case, and the ground current at
+0.1 mA stayed at 83.5 uA (iq bench, tt).
+
+2.2 Rz*C1
+---------
+
+The gain margin above the PI zero is 1/(2*pi*fc*Rz*C1), and the first
+circuit's 10.2 dB at ss_cold, 20 mA, -40 C left about 17 fF for layout at
+0.7 uF. MS2 went from 40/0.8 to 20/0.5, the same W/L at the same current
+with a third of the gate area, and the summing cascodes on X1 and X2 from
+20 um to 12 um. The worst gain margin rose to 13.4 dB (loop bench,
+ss_cold, 20 mA, -40 C, VREF 0.4 V), about 1.45 times less Rz*C1, and the
+worst phase margin moved from 57.3 deg to 56.9 deg. The shorter MS2 has
+less output resistance, so the second stage's gain now moves more with
+GATE's level at 20 mA, and the gain spread over the common mode rose from
+3.99 dB to 5.16 dB (ea_gain bench, ff_hot, 20 mA) against the 6 dB row.
+
+2.3 Output capacitance
+----------------------
+
+A 1 uF ceramic can lose a third of its value. The loop bench takes cout,
+and project rows hold the margins at 0.7 uF and 1.5 uF. On the schematic
+the worst phase margin there is 48.8 deg (ff_hot, 1.5 uF, 0.1 mA, 125 C)
+and the worst gain margin 9.96 dB (ss_cold, 0.7 uF, 20 mA, -40 C).
+
+2.4 Light-load tail in the trim bench
+-------------------------------------
+
+After a VREF step at 0.1 mA the loop's light-load tail is slower than the
+1 ms hold: a 50 mV step at 125 C overshoots by 11.6 mV, undershoots by
+3 mV, and then creeps by 0.4 mV over 300 us. On draws that CI does not use,
+4 of 120 points printed 999 while they stood within 0.5 mV of VREF. With
+the output sink the step now overshoots by 13 mV, comes back through VREF
+within about 500 us and then recovers to its settled error from below
+(trim bench, extracted core, ss_cold, 125 C, sample 3, VREF 1.5 V to
+1.55 V, VIN 2.7 V).
+
+A held point now carries the slope of its last 100 us times 1 ms, a bound
+on the light-load time constant. Its settled error lies between the error
+at the end of the hold and that error plus the carried movement, and the
+larger magnitude of the two counts. Only a slope above 5 mV/ms makes a
+held point unsettled, and trim steps, which feed the solver, keep the
+1 mV/ms limit over the last 30 % of their hold. A first version took the
+slope over the last 30 % of the hold, where it still held the recovery,
+and carried up to 0.94 mV, so the same sample read 2.13 mV; the last
+100 us give at most 0.17 mV at 125 C and 0.11 mV at -40 C, and the sample
+reads 1.35 mV (ss_cold, 8 samples, both temperatures, recomputed from the
+runs' waveforms).
+
+The trim bench was then run once on draws that CI does not use,
+``signoff sim signoff/liptrak.toml trim --corner ss_cold,ff_hot --seed 7
+--samples 30``, on the extracted core. Every one of the 120 runs was decided
+and none failed: the worst tracking error is 1.88 mV (ss_cold, 125 C,
+sample 70022), the largest carried tail 0.50 mV (ff_hot, 125 C), and the
+untrimmed offsets reach 4.65 mV (n pair) and 2.88 mV (p pair), with codes
+from 5 to 23.
+
+2.5 Trim commands in a fresh clone
+----------------------------------
+
+``make trim-plan`` and ``make trim-solve`` stopped with a traceback in a
+fresh clone, because build/trim did not exist and the tests wrote only into
+existing folders. The writer now makes the folder, and
+tests/test_make_trim.py runs both targets in an empty folder with a good, a
+missing, a garbled and a truncated file.
+
+2.6 Probes of the tail currents
+-------------------------------
+
+ea_gain read both tail currents by device name, which an extracted netlist
+does not keep. It now reads each pair's share of its tail from the tail
+nodes TN and TP, which are labelled nets of the core: with the pairs in
+weak inversion and their bodies on that node, v(tp)/v(fb) is the share of
+FB's device in the tail current. Read at DC the ratio was noise, because
+the closed loop holds FB within a few parts per million there, so it is
+read at 10 kHz. The handover falls at 1.95 V (tt), 1.27 V (ss_cold) and
+2.35 V (ff_hot).
+
+3. Crossings
+============
+
+Each block's short bench was run once at the crossings of the
+specification's ranges by ``make crossings`` (crossings/liptrak_crossings.toml,
+outside CI): ss at 3.6 V and -40 C with high passives (ss_cold_3v6), ff at
+2.7 V and 125 C with low passives (ff_hot_2v7), ss at 2.7 V and 125 C with
+low passives (ss_low_rc), and ff at 3.6 V and -40 C with high passives
+(ff_high_rc). The rows' own conditions (temperature, load, VREF, output
+capacitance) were swept at each crossing as in CI. The table gives the worst
+figure of each row. The iq, dropout, startup, track and loop runs used the
+schematic of every block; the ea_gain run used the reduced extraction of the
+drawn core (4.1), after a first ea_gain run on Magic's full extraction was
+stopped at signoff's 30-minute limit at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at the crossings
+     - Where
+   * - dropout
+     - at most 250 mV
+     - 19.0 mV
+     - ss_cold_3v6, 125 C
+   * - ground_current
+     - at most 150 uA
+     - 128.9 uA
+     - ss_low_rc, VREF = VIN - 0.35 V
+   * - phase_margin
+     - at least 45 deg
+     - 55.3 deg
+     - ss_low_rc, 0.1 mA, 125 C, VREF = VIN - 0.35 V
+   * - gain_margin
+     - at least 6 dB
+     - 10.6 dB
+     - ff_high_rc, 20 mA, -40 C, VREF = 0.4 V
+   * - phase_margin_cout
+     - at least 45 deg
+     - 47.2 deg
+     - ss_low_rc, 1.5 uF, 0.1 mA, 125 C
+   * - gain_margin_cout
+     - at least 6 dB
+     - 7.2 dB
+     - ff_high_rc, 0.7 uF, 20 mA, -40 C, VREF = 0.4 V
+   * - startup
+     - at most 1000 us
+     - 298.9 us
+     - ff_high_rc, 125 C, 1 us ramp
+   * - function
+     - at most 10 mV
+     - 0.82 mV
+     - ff_high_rc
+   * - ea_gain_spread
+     - at most 6 dB
+     - 4.62 dB
+     - ss_cold_3v6
+
+No block stopped working at a crossing, and every row held. The ground
+current at ss_low_rc is 55 % above typical because the beta multiplier's
+current rises as its resistor falls; the specification sets that row at
+the typical corner only. The gain margin at ff_high_rc with 0.7 uF, 7.2 dB,
+is the thinnest loop figure; the first circuit gave 4.2 dB there.
+
+4. Drawn core
+=============
+
+The core is drawn by layout/liptrak_error_amp.tcl from four parts, each its
+own Magic subcell with its outside nets on met2 pins at one edge: the trim
+DACs (layout/trim_dac.tcl), the input stage with the summing cascode
+(layout/input_stage.tcl), the clamps with the output sink and GATE hold
+(layout/clamps.tcl), and the second stage with Rz, Cc and the devices on X2
+(layout/compensation.tcl). The input stage and the compensation stand in one
+row, the clamps and the DACs upside down in a row above, and a channel of
+met3 tracks between them joins the pins, with met2 risers from the lower row
+and met4 risers from the upper row so that risers of the two rows never
+meet. The input stage's X2 pin faces the compensation's X2 pin across the
+gap between them, which keeps C1 small.
+
+The kit's MIM generator stops at 30 um, so each of the stacked capacitors is
+an array of 64 units of 25 um by 25 um, 40000 um2 each as in the schematic.
+Magic writes the resistor's marker layer only on the first GDS output of a
+session, and a GDS written after a full DRC check loses it, so the script
+writes its GDS once and runs no DRC; the checks run on that GDS.
+
+The schematic of the drawn block lost its estimated wire loads (CWX2 and
+CWG), since the extraction gives the real ones. A first floorplan with every
+part in one row left about 60 % of its 889 um by 278 um bounding box empty
+under the short parts; two rows facing the channel give 460 um by 328 um.
+
+4.1 Extracted netlist and run time
+----------------------------------
+
+Magic's flat extraction of the core holds 436 transistors, because every
+finger and parallel instance is its own device, and 1778 wiring capacitors,
+836 of them below 0.1 fF. The loop bench ran 2.4 times slower on it than on
+the schematic (54.6 s against 23.0 s for one run at tt, 0.1 mA, 125 C), a
+trim run took about 150 s, and every ea_gain run was stopped by signoff's
+30-minute limit at the crossings. ``make pex`` now merges the fingers of
+each transistor (same nets in either order, model and length, widths and
+junction areas added) and drops capacitors below 0.1 fF, which leaves 296
+transistors and 942 capacitors holding 11.850 pF of the extracted
+11.888 pF; signoff's pex check holds this netlist to the schematic and to
+Magic's capacitance. The same loop run then took 18.5 s, and its phase
+margin moved from 62.61 deg to 62.37 deg and its gain margin from 59.24 dB
+to 59.45 dB, mostly from the merge, since the kit's models are binned by
+width. ea_gain gave the same spread to 0.01 dB on the reduced extraction as
+on the schematic, as a DC figure should.
+
+The transient operating points were shortened as well. With the output sink
+the slowest start-up settles within 300 us, so loop, psrr and iq take their
+point from 1.5 ms of transient instead of 3 ms, and ea_gain from 1.5 ms and
+1 ms instead of 4 ms and 2 ms. The loop margins moved by under 0.1 deg and
+ea_gain's figures by under 0.001 dB, and the runs are 30 % to 45 % shorter.
+A longer largest time step in the trim bench (25 us instead of 10 us) was
+tried and rejected: it moved a held tracking error by 0.96 mV.
+
+5. Margins
 ==========
 
-Every row of the specification except the model's is met on the schematic
-in the signoff run that the README names. The thinnest margin is the
-start-up with a 1 us ramp at 125 C: the output overshoots by about 50 mV at
-0.1 mA and can only fall at the load current, so it settles after 920 us to
-950 us against the 1000 us row. A smaller inrush limit or an earlier trip of
-the overshoot clamp would widen it.
+Every binding row of the specification is met with the extracted core in
+the regulator in the CI run that the README names; the model's row waits for
+the model. The thinnest margins are the gain spread (5.17 dB against 6 dB at
+ff_hot, 20 mA), which rose with the shorter MS2 of 2.2, and the phase margin
+with 1.5 uF at 0.1 mA and 125 C (49.8 deg against 45 deg). The start-up,
+once the thinnest margin at 949 us, now settles within 312 us. The stretch
+goal of 2 mV on the tracking error is missed at ss_cold, 125 C, where the
+light-load points still creep when they are sampled.

@@ -8,6 +8,8 @@ Design review
 The plan of liptrak was reviewed before design by reading and hand
 calculation, and each finding was checked against the kit's models. A second
 reading of the plan and the specification added three cases (R13 to R15).
+The first whole circuit was then reviewed from its sign-off run, its
+netlists and its waveforms, which added R16 to R22.
 The table below gives each finding with its failing case, its severity, the
 fix and the test or run that covers it. A run named here is a bench of
 signoff/liptrak.toml on the schematic.
@@ -125,3 +127,59 @@ signoff/liptrak.toml on the schematic.
      - the solver's residual limit is 0.5 mV absolute
      - tests/test_trim.py with a 17 LSB top bit midway between codes 15
        and 16
+   * - R16
+     - start-up at ss_cold, 125 C, 1 us ramp, 0.1 mA: the inrush leaves the
+       output 50 mV high, the loop drives GATE to VIN and winds up, and the
+       output settles only after 949 us
+     - major
+     - GATE hold at about 20 uA of pass current from a two-finger replica
+       of the pass device, an output sink of forty times the hold current
+       that acts only while the hold does, and a floor on X2 that stops
+       the first stage from winding up behind the hold
+     - startup bench at every corner, both ramps and both temperatures;
+       ground-current project row with mismatch samples
+   * - R17
+     - loop margins with the output capacitor's tolerance: 6.9 dB of gain
+       margin at 0.7 uF, 49.1 deg of phase margin at 1.5 uF
+     - major
+     - project rows phase_margin_cout and gain_margin_cout at 0.7 uF and
+       1.5 uF, 0.1 mA and 20 mA, both temperatures and both ends of VREF
+     - loop bench with its cout parameter, in CI and at the crossings
+   * - R18
+     - Rz*C1 of 114 ns leaves about 17 fF of layout capacitance before
+       the gain margin falls under 6 dB at 0.7 uF
+     - major
+     - MS2 at 20/0.5 with the same current and the summing cascodes at
+       12 um lower Rz*C1 by about 1.45 times (gain margin 10.2 dB to
+       13.4 dB at ss_cold, 20 mA, -40 C); the extracted core carries its
+       own wiring and Rz's body capacitance
+     - loop rows on the extracted core, and at the crossings
+   * - R19
+     - trim bench: 4 of 120 light-load points on another seed printed 999
+       while within 0.5 mV of VREF, still creeping on the loop's tail
+     - major
+     - a held point carries the slope of its last 100 us times 1 ms (a
+       bound on the light-load time constant), its settled error is taken
+       as the worse end of that movement, and only a slope above 5 mV/ms
+       is unsettled; trim steps keep the 1 mV/ms limit
+     - trim bench (tail_mv); tests in tests/test_trim.py; a 30-sample run
+       on another seed, recorded in the design notes
+   * - R20
+     - both MIMs of Cc netlisted Z to GATE short Z to GATE through the
+       shared met4 of the stack
+     - blocker for the layout
+     - CC2 is netlisted GATE to Z: met3 and met5 are GATE, met4 is Z
+     - LVS of the drawn core in signoff/liptrak_core.toml
+   * - R21
+     - a planted slip in the error amplifier's schematic moves no figure
+       once the core's layout is simulated
+     - major
+     - circuit faults go into blocks that stay schematic, aimed at short
+       benches
+     - the faults check of signoff/liptrak.toml
+   * - R22
+     - CI time with the extracted core and the new rows
+     - checked
+     - each bench prints run_s; the extracted runs were timed before the
+       rows were added
+     - the CI log's bench times

@@ -14,7 +14,16 @@ fixed tail current from the n pair to the p pair as the common mode falls. A
 PMOS common-source stage with Rz and a Miller capacitor drives the gate of a
 24 mm PMOS pass device. Each input pair has its own 5-bit trim DAC, set from
 pins, and the trim procedure in `liptrak/trim.py` turns tester measurements
-into the two codes.
+into the two codes. While the output stands above VREF after the inrush or a
+load release, a hold keeps GATE near 20 µA of pass current and an output sink
+of about 0.5 mA pulls the output back, so the loop never winds up.
+
+The error amplifier with both trim DACs, Rz and Cc is drawn in Magic by a
+short Tcl script (`layout/`) from the kit's device generators; it passes the
+kit's DRC and LVS, and every bench simulates its extracted netlist inside the
+regulator. The bias and the pass device stay schematic. The core measures
+460 µm by 328 µm (0.151 mm²). liptrak has no logic: the trim codes are pins,
+so no logic bench, gate-level run or OpenROAD flow is part of it.
 
 ## 1 Block diagram
 
@@ -27,9 +36,10 @@ The blocks and the nets between them are shown below.
   │ liptrak_bias ├───────────►│ liptrak_error_amp       ├───────►│ liptrak_pass   │
   │ beta mult.,  │  IBP1..3   │  n and p pairs, switch, │        │ 24 mm PMOS     │ DRAIN  strap
   │ start-up,    ├───────────►│  summing cascode,       │◄───────┤ 1:640 replica  ├──────/\/\──── VOUT
-  │ bias ready   │  BRDY      │  second stage, Rz, Cc,  │ SENSE  └────────────────┘   (met4)
-  └──────────────┘───────────►│  clamps, trim DAC n, p  │
-                              └──┬──────┬──────┬────────┘
+  │ bias ready   │  BRDY      │  second stage, Rz, Cc,  │ SENSE  └────────────────┘  │   (met4)
+  └──────────────┘───────────►│  clamps, GATE hold,     │                            │
+                              │  sink, trim DAC n, p    ├────────────────────────────┘
+                              └──┬──────┬──────┬────────┘ SINK
                            VREF ─┘  FB ─┘   TRIMN4..0, TRIMP4..0
 ```
 
@@ -72,26 +82,32 @@ The macro's pins are listed below.
 
 ## 4 Set-up
 
-The project needs ngspice, xschem, Python 3 with numpy, scipy and pytest, the
-sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off tool of this
-machine, which judges every row of the specification against the locked limits
-in `signoff/liptrak.limits.toml`. Only a run whose last line reads
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-`signoff/pending`, which lists each unmet row with its best figure and every
-part of the specification that is not built yet.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Python 3 with
+numpy, scipy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`,
+the sign-off tool of this machine, which judges every row of the
+specification against the locked limits in `signoff/liptrak.limits.toml`.
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure stands in `signoff/pending`, which lists each unmet
+row with its best figure and every part of the specification that is not
+built yet.
 
-The whole regulator is simulated at the typical corner by
+The targets are listed below.
 
-    make typ
+| Target | Action |
+|---|---|
+| `make typ` | The whole regulator in transient at the typical corner |
+| `make layout` | Draws the core, runs DRC, LVS and extraction (`signoff/liptrak_core.toml`) and simulates the extracted core in the regulator at typical |
+| `make corners` | Every configuration in `signoff/` over corners and mismatch |
+| `make crossings` | Each block's short bench at the crossing corners of `crossings/`, outside CI |
+| `make check` | The test command of CI (`.ci/run`): netlists, GDS, reduced extraction, pytest, and `signoff run` on each configuration in `signoff/` |
+| `make trim-plan VIN=3.3` | The tester sequence, into `build/trim/plan.csv` |
+| `make trim-solve MEAS=meas.csv` | Both trim codes from the tester's measurements, into `build/trim/codes.csv` |
 
-and the test command that CI runs (`.ci/run`) is
-
-    make check
-
-which netlists the xschem cells into `build/`, runs the pytest tests and runs
-`signoff run` on each configuration in `signoff/`. The trim procedure is run
-on tester data by `make trim-plan VIN=3.3` and `make trim-solve MEAS=meas.csv`.
-Nothing under `build/` is committed.
+`make gds` builds `build/layout/liptrak_error_amp.gds`, and `make pex`
+writes the netlist that every bench simulates: Magic's flat extraction with
+the fingers of each transistor merged and wiring capacitors below 0.1 fF
+dropped (99.7 % of the extracted capacitance is kept), by
+`layout/reduce_extraction.py`. Nothing under `build/` is committed.
 
 ## 5 Files
 
@@ -101,9 +117,11 @@ The sources are arranged as below.
 |-------------------------|-----------------------------------------------------------|
 | `ip/liptrak.spice`      | Top level, hand-written, with the output strap and wire loads |
 | `xschem/`               | Leaf cells; the trim DACs are written by `gen_trim_dac.py` |
+| `layout/`               | Magic Tcl script of the drawn core, one file per part, and the extraction reducer |
 | `benches/`              | ngspice testbenches and their measurement scripts          |
 | `benches/blocks/`       | Block testbenches run by hand                              |
 | `liptrak/`              | Trim procedure and measurement code                        |
-| `tests/`                | pytest tests, with their inputs in `tests/cases/`          |
-| `signoff/`              | Sign-off configuration, locked limits and open items       |
-| `doc/`                  | Design review and design notes                             |
+| `tests/`                | pytest tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `signoff/`              | Sign-off configurations, locked limits and open items      |
+| `crossings/`            | Configuration of the crossing corners                      |
+| `doc/`                  | Design review, design notes, layout plot and its script    |
