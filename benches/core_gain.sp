@@ -45,6 +45,7 @@ Vinject  VOUT      FB        dc 0 ac 1
 
 .control
 set num_threads=1
+shell 'date +%s.%N >run_start.txt'
 save v(vout) v(fb) v(vref) v(xdut.gate) v(xdut.brdy)
 
 * The operating point comes from a transient: Newton does not find it.
@@ -59,6 +60,8 @@ ac dec 5 0.1 10
 let gain = mag(v(xdut.gate)/v(fb))
 let gain_db = db(gain[0])
 echo "gain_db = $&gain_db"
+
+shell 'date +%s.%N >run_end.txt'
 .endc
 
 .end

@@ -408,7 +408,17 @@ session, and a GDS written after a full DRC check loses it, so the script
 writes its GDS once and runs no DRC; the checks run on that GDS.
 
 The schematic of the drawn block lost its estimated wire loads (CWX2 and
-CWG), since the extraction gives the real ones. A first floorplan with every
+CWG), since the extraction gives the real ones. Magic extracts no substrate
+capacitance under a poly resistor's body, only at its contact heads (a lone
+Rz meander gave 0.2 fF to 0.4 fF per head). The kit's res_high_po model
+puts the body's capacitance to its third terminal, half at each end, and
+the extracted Rz keeps VSS on that terminal, so the simulated netlist holds
+the body capacitance through the model, as the schematic did. The extracted
+wiring on X2 adds 27.8 fF (13.9 fF of it to VSS), against the 20 fF that
+CWX2 had estimated.
+
+The n input pair and the n DAC's units each sit in an isolated p-well of
+their own, both tied to TN, because they are drawn in different parts. A first floorplan with every
 part in one row left about 60 % of its 889 um by 278 um bounding box empty
 under the short parts; two rows facing the channel give 460 um by 328 um.
 
@@ -447,6 +457,5 @@ the regulator in the CI run that the README names; the model's row waits for
 the model. The thinnest margins are the gain spread (5.17 dB against 6 dB at
 ff_hot, 20 mA), which rose with the shorter MS2 of 2.2, and the phase margin
 with 1.5 uF at 0.1 mA and 125 C (49.8 deg against 45 deg). The start-up,
-once the thinnest margin at 949 us, now settles within 312 us. The stretch
-goal of 2 mV on the tracking error is missed at ss_cold, 125 C, where the
-light-load points still creep when they are sampled.
+once the thinnest margin at 949 us, now settles within 312 us, and the
+tracking error after trim reaches 1.35 mV, inside the 2 mV stretch goal.

@@ -45,26 +45,51 @@ The blocks and the nets between them are shown below.
 
 ## 2 Results
 
-The table below gives every row of the specification as judged by `signoff run signoff/liptrak.toml` in the CI run (`make check`, signoff 1.6c, all three corners, eight mismatch samples for the tracking rows). Every figure comes from the schematic (the xschem cells with junction areas and estimated wire loads, and the hand-written top level), not from an extracted layout. The worst value over all runs of a row is given, with the run that made it.
+The table below gives every row as judged by `.ci/run` on a fresh clone of
+commit 1695b20 with an empty HOME (`make check`, signoff 1.6c, tt, ss_cold
+and ff_hot, eight mismatch samples for the tracking and ground-current
+rows; 773 s for `make check` on 8 cores). Every figure comes from the whole
+regulator with the drawn core's extracted netlist (`make pex`) in place of
+the error amplifier, while the bias and the pass device are their xschem
+schematics with junction areas and the top level holds its estimated wire
+loads. signoff prints such a row as met "on the schematic", because two of
+its blocks are schematic. The worst value over all runs of a row is given,
+with the run that made it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Tracking error after trim, Vref 0.4 V to VIN - 0.35 V, 0.1 to 20 mA | at most 4 mV | 1.281 mV | ff_hot temp=125 sample 2 | met on the schematic |
-| Error-amplifier DC gain spread over the common-mode range | at most 6 dB | 3.99 dB | ff_hot | met on the schematic |
-| Dropout at 20 mA, VIN 2.7 V, output 20 mV below Vref | at most 250 mV | 18.97 mV | ss_cold iload=0.02 temp=125 vdd=2.7 | met on the schematic |
-| Phase margin of the regulation loop, 0.1 to 20 mA | at least 45 deg | 57.25 deg | ff_hot iload=0.0001 temp=125 vref=vdd-0.35 | met on the schematic |
-| Output deviation for a 0.1 to 20 mA load step with 1 us edges | at most 60 mV | 39.81 mV | ff_hot vref=vdd-0.35 | met on the schematic |
-| PSRR at 10 kHz, 20 mA | at least 40 dB | 47.59 dB | ff_hot iload=0.02 temp=125 vref=vdd-0.35 | met on the schematic |
-| Ground current at 0.1 mA load | at most 150 uA | 83.17 uA | tt iload=0.0001 vref=vdd-0.35 | met on the schematic |
-| Whole regulator in transient, output against Vref with the centre trim code | at most 4 mV | 0.3298 mV | tt | met on the schematic |
-| Whole regulator in transient, output against Vref with the centre trim code | at most 10 mV | 0.3365 mV | ss_cold | met on the schematic |
-| Start-up from a VIN ramp until the output stays within 10 mV of Vref | at most 1000 us | 949.5 us | ss_cold temp=125 tramp=1e-06 | met on the schematic |
-| Model unity-gain crossover at 20 mA against the transistors | at most 20 % | not measured | - | not measured |
-| Tracking error after trim, tight goal | at most 2 mV | 1.281 mV | ff_hot temp=125 sample 2 | met on the schematic (stretch) |
-| PSRR at 100 kHz, 20 mA, from the model | at least 25 dB | not measured | - | not measured (stretch) |
-| Gain margin of the regulation loop, 0.1 to 20 mA | at least 6 dB | 10.19 dB | ss_cold iload=0.02 temp=-40 vref=0.4 | met on the schematic |
+| Tracking error after trim, Vref 0.4 V to VIN - 0.35 V, 0.1 to 20 mA | at most 4 mV | 1.346 mV | ss_cold temp=125 sample 3 | met, extracted core |
+| Error-amplifier DC gain spread over the common-mode range | at most 6 dB | 5.171 dB | ff_hot | met, extracted core |
+| Dropout at 20 mA, VIN 2.7 V, output 20 mV below Vref | at most 250 mV | 19.03 mV | ss_cold iload=0.02 temp=125 | met, extracted core |
+| Phase margin of the regulation loop, 0.1 to 20 mA | at least 45 deg | 57.80 deg | ff_hot iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
+| Output deviation for a 0.1 to 20 mA load step with 1 us edges | at most 60 mV | 41.83 mV | ff_hot vref=vdd-0.35 | met, extracted core |
+| PSRR at 10 kHz, 20 mA | at least 40 dB | 47.41 dB | ff_hot iload=0.02 temp=125 vref=vdd-0.35 | met, extracted core |
+| Ground current at 0.1 mA load | at most 150 uA | 83.49 uA | tt iload=0.0001 vref=vdd-0.35 | met, extracted core |
+| Whole regulator in transient, centre trim code, typical | at most 4 mV | 0.437 mV | tt | met, extracted core |
+| Whole regulator in transient, centre trim code | at most 10 mV | 0.437 mV | tt | met, extracted core |
+| Start-up from a VIN ramp until the output stays within 10 mV of Vref | at most 1000 us | 312.4 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
+| Model unity-gain crossover at 20 mA against the transistors | at most 20 % | not measured | - | open, the model is not built |
+| Tracking error after trim, tight goal (stretch) | at most 2 mV | 1.346 mV | ss_cold temp=125 sample 3 | met, extracted core |
+| PSRR at 100 kHz, 20 mA, from the model (stretch) | at least 25 dB | not measured | - | open, the model is not built |
 
-The model row and the model's stretch row stay open until the Verilog-A model is built, and the gain spread is judged on the schematic until the core is drawn. Both are listed in `signoff/pending`, so the run ends in SIGNOFF OPEN, which is not a sign-off. The gain margin row is the project's own, beside the phase margin.
+The project's own rows are listed below, from the same run.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Gain margin of the regulation loop, 0.1 to 20 mA | at least 6 dB | 13.23 dB | ss_cold iload=0.02 temp=-40 vref=0.4 | met, extracted core |
+| Phase margin with 0.7 uF and 1.5 uF at the output | at least 45 deg | 49.75 deg | ff_hot cout=1.5u iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
+| Gain margin with 0.7 uF and 1.5 uF at the output | at least 6 dB | 9.74 dB | tt cout=0.7u iload=0.02 temp=-40 vref=0.4 | met, extracted core |
+| Ground current at 0.1 mA load, mismatch samples | at most 150 uA | 91.08 uA | tt iload=0.0001 vref=vdd-0.35 sample 4 | met, extracted core |
+| Drawn error amplifier's DC gain from FB to GATE (`liptrak_core.toml`) | at least 80 dB | 84.64 dB | ff_hot iload=0.0001 vref=vdd-0.35 | met, held open by signoff |
+
+`signoff/liptrak_core.toml` passes DRC (the kit's KLayout deck and Magic's
+full rules), LVS and extraction on the drawn core, and both planted faults
+(the pass device drawn one finger wide, caught by the dropout row, and a
+DAC unit wired to the wrong code bit, caught by LVS) were caught in that
+run. Both configurations end in SIGNOFF OPEN, which is not a sign-off: the
+model's rows wait for the Verilog-A model, and signoff holds the core's own
+gain row open while the bias and the pass device around it stay schematic.
+Each open item stands in `signoff/pending`.
 
 ## 3 Pins
 
