@@ -242,9 +242,13 @@ the whole common-mode range.
 
 A first sink of four times the hold current drew only about 50 uA and
 still took 580 us at tt, 125 C. At forty times, the worst settling fell to
-290 us (ss_cold, 125 C, 1 us ramp), with overshoot of 31 mV to 60 mV and
-undershoot of 10 mV or less in every case, and the ground current at
-0.1 mA stayed at 83.5 uA (iq bench, tt).
+290 us (ss_cold, 125 C, 1 us ramp) and the undershoot to 10 mV or less in
+every case, and the ground current at 0.1 mA stayed at 83.5 uA (iq bench,
+tt). With the extracted core in CI the start-up settles within 145 us to
+312 us and overshoots by 42 mV to 91 mV (startup bench, every corner); the
+91 mV at ff_hot, -40 C, 1 us ramp comes from the inrush clamp losing its
+headroom near VIN (design review R25). The review of the sink after it was
+drawn also found it unlimited and slow to trip (R23, R24), which is open.
 
 2.2 Rz*C1
 ---------

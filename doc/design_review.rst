@@ -9,7 +9,11 @@ The plan of liptrak was reviewed before design by reading and hand
 calculation, and each finding was checked against the kit's models. A second
 reading of the plan and the specification added three cases (R13 to R15).
 The first whole circuit was then reviewed from its sign-off run, its
-netlists and its waveforms, which added R16 to R22.
+netlists and its waveforms, which added R16 to R22. The output sink and
+GATE hold of R16 were reviewed by one reader who had no part in them after
+they had been drawn, with the requirement and the netlists, hand
+calculation and four simulations of the extracted core; that added R23 to
+R25, which are not mended yet.
 The table below gives each finding with its failing case, its severity, the
 fix and the test or run that covers it. A run named here is a bench of
 signoff/liptrak.toml on the schematic.
@@ -183,3 +187,39 @@ signoff/liptrak.toml on the schematic.
      - each bench prints run_s; the extracted runs were timed before the
        rows were added
      - the CI log's bench times
+   * - R23
+     - tt, 3.3 V, -40 C, 1 us ramp, VREF 2.95 V: the overshoot clamp lifts
+       GATE, MGC sees 1.85 V and the sink carries 8.5 mA for 10 us; the
+       clamp then lets go with X2 0.4 V to 0.6 V above XR, and the pass
+       device fires 27.8 mA and then 7.1 mA with the output already above
+       VREF
+     - major
+     - not mended yet: the sink's trip becomes a differential pair (GATE
+       against the VH2 replica) with a tail that bounds the mirrored sink
+       at about 0.5 mA, and the overshoot clamp and the sink must not act
+       together
+     - open, listed in signoff/pending (sink_limit)
+   * - R24
+     - the trip is exponential in GATE - VH2 with no gain ahead of it, so
+       the sink reaches 0.5 mA only 0.14 V to 0.24 V above VH2; after a
+       20 mA to 0.1 mA release (ss, 2.7 V, -40 C, VREF 2.35 V) the sink
+       peaks at 1.2 uA and the output stays more than 10 mV high for
+       209 us; a start-up at 0.1 mA with VREF = VIN - 0.35 V (ss, 2.7 V,
+       125 C) undershoots by 9.8 mV against the 10 mV band
+     - major
+     - not mended yet: a trip with gain (the pair of R23, or VOUT against
+       VREF plus a threshold with hysteresis), and startup and load-release
+       cases at 0.1 mA with VREF = VIN - 0.35 V with a limit on the
+       undershoot
+     - open, listed in signoff/pending (sink_trip)
+   * - R25
+     - the inrush clamp's replica loses its headroom once VOUT passes about
+       VIN - 1.45 V, because SENSE = VOUT + Vsg(MSC) reaches VIN; every
+       start-up with VREF = VIN - 0.35 V passes 0.68 A to 0.74 A instead of
+       about 50 mA, and the overshoot reaches 91 mV (ff_hot, -40 C, 1 us
+       ramp) against the 60 mV budget
+     - major
+     - not mended yet: hold the replica's drain at DRAIN, so it keeps its
+       headroom up to VIN - 0.35 V, and report the overshoot with a limit
+     - open, listed in signoff/pending (inrush_headroom); the startup row
+       (1000 us) is met

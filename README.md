@@ -14,9 +14,13 @@ fixed tail current from the n pair to the p pair as the common mode falls. A
 PMOS common-source stage with Rz and a Miller capacitor drives the gate of a
 24 mm PMOS pass device. Each input pair has its own 5-bit trim DAC, set from
 pins, and the trim procedure in `liptrak/trim.py` turns tester measurements
-into the two codes. While the output stands above VREF after the inrush or a
-load release, a hold keeps GATE near 20 µA of pass current and an output sink
-of about 0.5 mA pulls the output back, so the loop never winds up.
+into the two codes. Once GATE rises past its level at about 20 µA of pass
+current, a hold takes the second stage's excess and an output sink of forty
+times that current pulls the output down, and a floor on the first stage's
+output stops it from winding up meanwhile, so a start-up settles within
+about 300 µs. The design review found that this sink has no current limit
+and acts late after a load release (findings R23 to R25 of
+`doc/design_review.rst`, listed in `signoff/pending`).
 
 The error amplifier with both trim DACs, Rz and Cc is drawn in Magic by a
 short Tcl script (`layout/`) from the kit's device generators; it passes the
