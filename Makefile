@@ -62,7 +62,8 @@ $(CORE_GDS): $(wildcard layout/*.tcl)
 # is what every bench simulates.
 pex: $(CORE_PEX)
 
-$(CORE_PEX): $(CORE_GDS) $(NETLIST)/liptrak_error_amp.spice layout/reduce_extraction.py
+$(CORE_PEX): $(CORE_GDS) $(NETLIST)/liptrak_error_amp.spice layout/extract.toml \
+	    layout/reduce_extraction.py
 	$(SIGNOFF) extract layout/extract.toml liptrak_error_amp
 	$(PYTHON) layout/reduce_extraction.py build/extracted/liptrak_error_amp.spice $@
 

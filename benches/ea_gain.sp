@@ -69,8 +69,8 @@ if vhigh - (vlow + (coarse_count - 1)*coarse_pitch) > 1e-6
   let coarse_count = coarse_count + 1
 end
 let coarse_cm = vector(coarse_count)
-let coarse_tn = vector(coarse_count)
-let coarse_tp = vector(coarse_count)
+let coarse_share_n = vector(coarse_count)
+let coarse_share_p = vector(coarse_count)
 let d_low = 0
 let d_high = 0
 let gap = 0
@@ -135,8 +135,8 @@ while pass < 4
     ac dec 2 1e-7 1e5
     let gain = v(xdut.gate)/v(fb)
     let loop_6 = mag(v(vout)/v(fb))[2]
-    let tail_n = 2*real(v(xdut.xamp.tn)/v(fb))[22]
-    let tail_p = 2*real(v(xdut.xamp.tp)/v(fb))[22]
+    let share_n = 2*real(v(xdut.xamp.tn)/v(fb))[22]
+    let share_p = 2*real(v(xdut.xamp.tp)/v(fb))[22]
     let magnitude = mag(gain)
     let in_phase = real(gain)
     let freq = real(frequency)
@@ -147,10 +147,10 @@ while pass < 4
     let gain_10k = magnitude[22]
     let freq_6 = freq[2]
     let freq_10k = freq[22]
-    echo "$&load_a $&fine $&cm $&loop_6 $&tail_n $&tail_p $&gain_7 $&gain_6 $&gain_5 $&real_6 $&gain_10k $&freq_6 $&freq_10k" >> ea_gain_grid.txt
+    echo "$&load_a $&fine $&cm $&loop_6 $&share_n $&share_p $&gain_7 $&gain_6 $&gain_5 $&real_6 $&gain_10k $&freq_6 $&freq_10k" >> ea_gain_grid.txt
     if pass = 0
-      let coarse_tn[index] = tail_n
-      let coarse_tp[index] = tail_p
+      let coarse_share_n[index] = share_n
+      let coarse_share_p[index] = share_p
     end
     destroy all
     let index = index + 1
@@ -160,9 +160,9 @@ while pass < 4
     let centre = coarse_cm[0]
     let index = 1
     while index < coarse_count
-      if coarse_tn[index] >= coarse_tp[index] & coarse_tn[index - 1] < coarse_tp[index - 1]
-        let d_low = coarse_tp[index - 1] - coarse_tn[index - 1]
-        let d_high = coarse_tn[index] - coarse_tp[index]
+      if coarse_share_n[index] >= coarse_share_p[index] & coarse_share_n[index - 1] < coarse_share_p[index - 1]
+        let d_low = coarse_share_p[index - 1] - coarse_share_n[index - 1]
+        let d_high = coarse_share_n[index] - coarse_share_p[index]
         let centre = coarse_cm[index - 1] + (coarse_cm[index] - coarse_cm[index - 1])*d_low/(d_low + d_high)
       end
       let index = index + 1

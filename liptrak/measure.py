@@ -182,9 +182,10 @@ def dropout(vref, vout, gate, vin, below=0.02):
     dropout, is the figure."""
     vref = _increasing(vref)
     error = vref - np.asarray(vout, dtype=float)
-    rising = [x for x, sign in crossings(vref, error, below) if sign > 0]
     if error[0] >= below:
         rising = [vref[0]]
+    else:
+        rising = [x for x, sign in crossings(vref, error, below) if sign > 0]
     if not rising:
         raise MeasureError(f"VOUT never falls {below * 1e3:g} mV below VREF")
     at = rising[0]
