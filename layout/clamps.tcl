@@ -1,5 +1,5 @@
 # ==============================================================================
-# clamps.tcl   clamp, bias mirror and GATE hold subcell
+# clamps.tcl   clamp, lift servo and GATE hold subcell
 # ==============================================================================
 
 namespace eval clamps {
@@ -114,54 +114,54 @@ proc draw_clamps {} {
     # before (link).
     #      name   w      l     nf  gap   gate  drain  gate   source
     set pfets {
-        {MZH    4      0.5   1   0     pad   Z      BRDY   VIN}
+        {MKC    2      0.5   1   0     pad   VSS    BRDY   IBN3}
+        {MZH    4      0.5   1   1.0   link  Z      BRDY   VIN}
         {MHOLD  20     0.5   1   1.0   link  GATE   BRDY   VIN}
         {MAWR   4      0.5   1   1.6   pad   VAR    VAR    VIN}
         {MAWC   10     1     2   3.5   pad   IBP3   IBP3   VAR}
         {MCG    5      0.5   1   3.5   pad   GATE   K      VIN}
         {MSR    18.8   2     25  1.6   pad   K      IBP1   VIN}
-        {MSC    10     1     4   3.5   pad   SD     FB     SENSE}
-        {MOL    14     2     2   3.5   pad   OD     IBP1   VIN}
-        {MOL2   14     2     2   1.0   link  ODP    IBP1   VIN}
-        {MOM    10     0.5   1   1.6   pad   GATE   ODP    VIN}
-        {MOX    20     0.5   3   1.6   pad   ODN    OD     VIN}
-        {MXGS   4.7    2     1   1.6   pad   XG     IBP1   VIN}
-        {MXR    0.42   0.6   1   1.6   pad   XR     XR     VIN}
+        {MSC    10     1     4   3.5   pad   SD     G      SENSE}
+        {MSE    0.5    1     1   3.5   pad   G      G      DRAIN}
+        {MXGS   4.7    2     1   3.5   pad   XG     IBP1   VIN}
+        {MXR    1      0.5   1   1.6   pad   XR     XR     VIN}
         {MRH    18.75  0.75  4   1.6   pad   VH2    VH2    VIN}
         {MRC    20     0.5   2   1.6   pad   VH3    VH3    VH2}
-        {MGC    20     0.5   2   1.0   link  SKG    VH3    GATE}
+        {MGC    20     0.5   8   1.0   link  SKG    VH3    GATE}
+        {MSP    1      1     1   1.6   pad   SKP    SKP    VIN}
+        {MSQ    12     1     1   1.0   link  MG     SKP    VIN}
+        {MMD    1      0.5   1   1.6   pad   MG     MG     VIN}
+        {MOM    20     0.5   4   1.0   link  GATE   MG     VIN}
     }
     set nfets {
         {MSD    8      2     2   0     pad   SD     SD     VSS}
         {MSM    1      2     1   1.0   link  K      SD     VSS}
-        {MOT    2      2     1   1.6   pad   OT     IBN3   VSS}
-        {MOB_L  4      4     2   6.0   pad   VIN    REF    OT}
-        {MOA    4      4     1   1.6   pad   OD     FB     OT}
-        {MOB_R  4      4     2   1.6   pad   VIN    REF    OT}
-        {MOS    0.5    2     1   4.9   pad   ODN    IBN3   VSS}
-        {MOY    4      0.5   1   1.7   pad   ODP    ODN    VSS}
-        {MXS    2      2     1   2.41  pad   XR     IBN3   VSS}
+        {MSEB   2      2     1   1.6   pad   G      IBN3   VSS}
+        {MXS    6      2     1   1.0   link  XR     IBN3   VSS}
         {MXG    10     0.5   4   1.6   pad   XG     XG     XR}
-        {MTH    0.5    8     1   2.65  pad   VH3    IBN3   VSS}
+        {MTH    0.5    8     1   1.6   pad   VH3    IBN3   VSS}
         {MSKD   1      1     1   1.6   pad   SKG    SKG    VSS}
-        {MSNK   10     1     4   1.6   link  SINK   SKG    VSS}
+        {MSI    1      1     1   1.0   link  SKP    SKG    VSS}
+        {MMT    8      2     1   1.6   pad   MMT    IBN3   VSS}
+        {MMS    4      0.5   1   1.6   pad   MG     ODS    MMT}
     }
-    set pfet_x0    5.5
-    set nfet_x0    60.0
-    set own_wells  {MAWC MSC}
+    set pfet_x0    5.7
+    set nfet_x0    46.5
+    set own_wells  {MAWC MSC MSE}
 
     # Every net reaches its channel track on m2 columns of its own.  The row
-    # gaps, the MTH drain offset, the OT and VIN columns and the pin places
-    # below keep the columns of different nets at least 0.6 apart, so check
-    # them again after moving a device.
+    # gaps, the drain offsets and the pin places below keep the columns of
+    # different nets at least 0.6 apart, so check them again after moving a
+    # device.  SENSE and DRAIN drop from their pins straight onto the source
+    # bars of their own wells and take no track.
     set drain_offset [dict create MTH 2.0]
-    set vin_x        73.0
-    set vin_straps   {6.5 100.0}
-    set vin_pins     {23.5 50.0 124.0}
+    set bar_pins     [dict create SENSE MSC DRAIN MSE]
+    set vss_pins     {2.0 42.0}
+    set vin_pins     {27.0 50.0 124.0}
+    set vin_straps   {12.3 60.0 100.0}
     set pins {
-        {Z 5.5} {BRDY 8.0} {GATE 10.0} {IBP3 14.0} {K 18.5} {IBP1 21.0}
-        {IBN3 68.0} {REF 76.0} {FB 81.5} {SENSE 85.5} {ODN 106.0} {XG 108.5}
-        {XR 112.5}
+        {BRDY 5.0} {Z 8.0} {GATE 10.0} {IBP3 14.0} {K 18.5} {IBP1 23.0}
+        {IBN3 68.0} {SENSE 85.5} {DRAIN 94.5} {XR 102.5} {ODS 106.0} {XG 108.5}
     }
 
     # ------------------------------------------------------------------------
@@ -177,11 +177,6 @@ proc draw_clamps {} {
             set pitch [expr {$l + 0.29}]
             set x0 [expr {$first ? $x : $x + $gap}]
             set first 0
-
-            # MSNK and the SINK strap stay clear of the pfet row
-            if {$name eq "MSNK"} {
-                set x0 [expr {max($x0, $pfet_right + 1.0)}]
-            }
             set x [expr {$x0 + $nf * $pitch}]
             set drain_x $x0
             if {[dict exists $drain_offset $name]} {
@@ -195,10 +190,10 @@ proc draw_clamps {} {
             if {$gate eq "pad"} {
                 lappend columns [list $gate_net [expr {$x0 - 0.7}] $row gate $name]
             }
-            if {$drain ne "SINK" && ($drain ne $gate_net || $gate ne "pad")} {
+            if {$drain ne $gate_net || $gate ne "pad"} {
                 lappend columns [list $drain $drain_x $row drain $name]
             }
-            if {$source ni {VIN VSS OT}} {
+            if {$source ni {VIN VSS} && ![dict exists $bar_pins $source]} {
                 lappend columns [list $source [expr {$x0 + $pitch}] $row source $name]
             }
         }
@@ -207,13 +202,16 @@ proc draw_clamps {} {
             set pfet_right [expr {$x + 0.9}]
         }
     }
+    set width [expr {ceil(($pfet_right + 3.0) * 2.0) / 2.0}]
+    lappend vss_pins [expr {$width - 2.0}]
 
-    # OT leaves the isolated well from its source bar, clear of the MOL drain
-    lappend columns [list OT [expr {[dict get $rows MOA x0] + 1.5}] iso source MOA]
-    lappend columns [list VIN $vin_x rail rail {}]
+    # The MKC drain meets VSS on the strap of the left VSS pin
+    lappend columns [list VSS [lindex $vss_pins 0] strap strap {}]
     foreach entry $pins {
         lassign $entry net x
-        lappend columns [list $net $x pin pin {}]
+        if {![dict exists $bar_pins $net]} {
+            lappend columns [list $net $x pin pin {}]
+        }
     }
 
     # ------------------------------------------------------------------------
@@ -256,7 +254,6 @@ proc draw_clamps {} {
     set nfet_top        13.4
     set nfet_gate_y     [expr {$nfet_top + 0.275}]
     set nfet_drain_y    [expr {$nfet_top + 0.86}]
-    set iso_source_y    [expr {$nfet_top - 4.6}]
     set track_y0        [expr {$nfet_top + 1.7}]
     set pfet_bottom     [expr {$track_y0 + 0.8 * ([llength $track_ends] - 1) + 2.3}]
     set lower_tap_y     [expr {$pfet_bottom - 1.6}]
@@ -267,10 +264,6 @@ proc draw_clamps {} {
     set pfet_well_top   [expr {$pfet_bottom + 23.6}]
     set top [expr {ceil(($pfet_well_top + 0.6 + 0.29 + 0.3 + 2.0) * 2.0) / 2.0}]
 
-    set sink_x [expr {floor(([dict get $rows MSNK end] - 0.75) * 2.0) / 2.0}]
-    set vss_pins [list 2.0 45.0 [expr {$sink_x - 3.0}]]
-    set width [expr {ceil(($sink_x + 2.5) * 2.0) / 2.0}]
-
     # Source bars of the separate wells sit just above their diffusion, so
     # that the well taps under them stay close to it
     dict for {name device} $rows {
@@ -278,8 +271,6 @@ proc draw_clamps {} {
             set y [expr {$pfet_bottom + [dict get $device w] + 0.75}]
         } elseif {[dict get $device row] eq "pfet"} {
             set y $pfet_source_y
-        } elseif {[dict get $device source] eq "OT"} {
-            set y $iso_source_y
         } else {
             set y $nfet_source_y
         }
@@ -305,18 +296,11 @@ proc draw_clamps {} {
             } else {
                 clamps::place $name nfet $w $l $nf $x0 $nfet_top
                 set diff_bottom [expr {$nfet_top - $w}]
-                if {$name eq "MSNK"} {
-                    # SINK carries up to 1 mA, so these strips are widened
-                    # over their whole length
-                    clamps::strips $name drain $diff_bottom [expr {$nfet_drain_y + 1.8}] 0.25
-                    clamps::strips $name source $nfet_top $vss_rail_top 0.25
+                clamps::strips $name drain $nfet_top [expr {$nfet_drain_y + 0.2}]
+                if {$source eq "VSS"} {
+                    clamps::strips $name source $diff_bottom $vss_rail_top
                 } else {
-                    clamps::strips $name drain $nfet_top [expr {$nfet_drain_y + 0.2}]
-                    if {$source eq "VSS"} {
-                        clamps::strips $name source $diff_bottom $vss_rail_top
-                    } else {
-                        clamps::strips $name source $diff_bottom [expr {$source_y - 0.3}]
-                    }
+                    clamps::strips $name source $diff_bottom [expr {$source_y - 0.3}]
                 }
                 set gate_y $nfet_gate_y
                 set drain_y $nfet_drain_y
@@ -327,21 +311,16 @@ proc draw_clamps {} {
             set last_drain [expr {$nf - $nf % 2}]
             set bar_x1 [expr {$x0 - 0.115}]
             set bar_x2 [expr {max($x0 + $last_drain * $pitch + 0.115, $drain_x + 0.16)}]
-            if {$drain eq "SINK"} {
-                rect m1 [expr {$x0 - 0.25}] [expr {$drain_y - 0.2}] \
-                    [expr {$x0 + $last_drain * $pitch + 0.25}] [expr {$drain_y + 1.8}]
+            if {$drain eq $gate_net && $gate eq "pad"} {
+                set bar_x1 [expr {$x0 - 0.86}]
+                clamps::via1 [expr {$x0 - 0.7}] $drain_y
             } else {
-                if {$drain eq $gate_net && $gate eq "pad"} {
-                    set bar_x1 [expr {$x0 - 0.86}]
-                    clamps::via1 [expr {$x0 - 0.7}] $drain_y
-                } else {
-                    clamps::via1 $drain_x $drain_y
-                }
-                rect m1 $bar_x1 [expr {$drain_y - 0.2}] $bar_x2 [expr {$drain_y + 0.2}]
+                clamps::via1 $drain_x $drain_y
             }
+            rect m1 $bar_x1 [expr {$drain_y - 0.2}] $bar_x2 [expr {$drain_y + 0.2}]
 
             # Source bar
-            if {$source ni {VIN VSS OT}} {
+            if {$source ni {VIN VSS}} {
                 set last_source [expr {$nf - 1 + $nf % 2}]
                 if {$name in $own_wells} {
                     set bar_x1 [expr {$x0 - 0.3}]
@@ -351,7 +330,9 @@ proc draw_clamps {} {
                     set bar_x2 [expr {$x0 + $last_source * $pitch + 0.16}]
                 }
                 rect m1 $bar_x1 [expr {$source_y - 0.3}] $bar_x2 [expr {$source_y + 0.3}]
-                clamps::via1 [expr {$x0 + $pitch}] $source_y
+                if {![dict exists $bar_pins $source]} {
+                    clamps::via1 [expr {$x0 + $pitch}] $source_y
+                }
             }
 
             # Gate pad, or li across from the device before
@@ -379,12 +360,9 @@ proc draw_clamps {} {
             pfet/drain  {set y $pfet_drain_y}
             nfet/gate   {set y $nfet_gate_y}
             nfet/drain  {set y $nfet_drain_y}
-            rail/rail   {set y $vin_rail_y}
+            strap/strap {set y $track_y}
             pin/pin     {set y [expr {$top - 2.0}]}
             default     {set y [dict get $rows $name source_y]}
-        }
-        if {$row eq "iso" || $row eq "rail"} {
-            clamps::via1 $x $y
         }
         rect m2 [expr {$x - 0.16}] [expr {min($y, $track_y) - 0.16}] \
             [expr {$x + 0.16}] [expr {max($y, $track_y) + 0.16}]
@@ -395,6 +373,16 @@ proc draw_clamps {} {
         set track_y [expr {$track_y0 + 0.8 * [dict get $track $net]}]
         rect m1 [expr {$x1 - 0.2}] [expr {$track_y - 0.2}] \
             [expr {$x2 + 0.2}] [expr {$track_y + 0.2}]
+    }
+
+    # Pins straight down onto the source bars
+    foreach entry $pins {
+        lassign $entry net x
+        if {[dict exists $bar_pins $net]} {
+            set y [dict get $rows [dict get $bar_pins $net] source_y]
+            rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$top - 2.0}]
+            clamps::via1 $x $y
+        }
     }
 
     # ------------------------------------------------------------------------
@@ -408,20 +396,24 @@ proc draw_clamps {} {
     # ------------------------------------------------------------------------
     # The VIN well keeps 2.0 from each separate well (nwell.8).  A second tap
     # row under the drain bars keeps every p-diffusion within 15 um of an
-    # n-tap (LU.3).  It is tied to VIN where the VIN column and straps cross.
+    # n-tap (LU.3).  It is tied to VIN where the straps cross.
     set well_y1 [expr {$lower_tap_y - 0.5}]
     rect nwell $pfet_left $well_y1 $pfet_right $pfet_well_top
     set cuts {}
     foreach name $own_wells {
         set x1 [expr {[dict get $rows $name x0] - 0.145}]
         set x2 [expr {[dict get $rows $name end] + 0.145}]
-        set tap_y [dict get $rows $name source_y]
         erase_rect nwell [expr {$x1 - 2.5}] $well_y1 [expr {$x2 + 2.5}] $pfet_well_top
+        lappend cuts [expr {$x1 - 2.5}] [expr {$x2 + 2.5}]
+    }
+    foreach name $own_wells {
+        set x1 [expr {[dict get $rows $name x0] - 0.145}]
+        set x2 [expr {[dict get $rows $name end] + 0.145}]
+        set tap_y [dict get $rows $name source_y]
         rect nwell [expr {$x1 - 0.5}] [expr {$pfet_bottom - 0.6}] \
             [expr {$x2 + 0.5}] [expr {$tap_y + 0.5}]
         tap mvnsd $x1 [expr {$tap_y - 0.145}] $x2 [expr {$tap_y + 0.145}]
         clamps::strap [expr {$x1 + 0.35}] [expr {$x2 - 0.35}] $tap_y
-        lappend cuts [expr {$x1 - 2.5}] [expr {$x2 + 2.5}]
     }
     set tap_x1 [expr {$pfet_left + 0.5}]
     foreach {cut1 cut2} [concat $cuts [expr {$pfet_right - 0.5}] 0] {
@@ -434,47 +426,12 @@ proc draw_clamps {} {
         }
         set tap_x1 [expr {max($tap_x1, $cut2 + 0.5)}]
     }
-    foreach x [concat $vin_x $vin_straps] {
+    foreach x $vin_straps {
         clamps::mcon $x $lower_tap_y
         clamps::via1 $x $lower_tap_y
-    }
-    foreach x $vin_straps {
         clamps::via1 $x $vin_rail_y
         rect m2 [expr {$x - 0.16}] $lower_tap_y [expr {$x + 0.16}] $vin_rail_y
     }
-
-    # ------------------------------------------------------------------------
-    # Isolated p-well of MOA and MOB
-    # ------------------------------------------------------------------------
-    # p-tap ring on OT inside, n-well ring on VIN outside, deep n-well under
-    # both.  The 1.6 wide n-well ring overlaps the deep n-well edge by 0.45
-    # outside and 1.15 inside, and its tap keeps 0.76 from the p-tap ring.
-    set ring_x1 [expr {[dict get $rows MOB_L x0] - 1.7}]
-    set ring_x2 [expr {[dict get $rows MOB_R end] + 0.94}]
-    set ring_y1 [expr {$iso_source_y - 0.145}]
-    set ring_y2 [expr {$nfet_top + 0.89}]
-    tap_ring mvpsd $ring_x1 $ring_y1 $ring_x2 $ring_y2
-    rect m1 [expr {$ring_x1 + 0.3}] [expr {$iso_source_y - 0.3}] \
-        [expr {$ring_x2 - 0.3}] [expr {$iso_source_y + 0.3}]
-    clamps::strap [expr {$ring_x1 + 0.5}] [expr {$ring_x2 - 0.5}] $iso_source_y
-
-    set well_x1 [expr {$ring_x1 - 1.73}]
-    set well_x2 [expr {$ring_x2 + 1.73}]
-    set well_y1 [expr {$ring_y1 - 1.73}]
-    set well_y2 [expr {$ring_y2 + 1.73}]
-    rect nwell $well_x1 $well_y1 $well_x2 $well_y2
-    erase_rect nwell [expr {$ring_x1 - 0.13}] [expr {$ring_y1 - 0.13}] \
-        [expr {$ring_x2 + 0.13}] [expr {$ring_y2 + 0.13}]
-    rect dnwell [expr {$well_x1 + 0.45}] [expr {$well_y1 + 0.45}] \
-        [expr {$well_x2 - 0.45}] [expr {$well_y2 - 0.45}]
-    tap_ring mvnsd [expr {$well_x1 + 0.65}] [expr {$well_y1 + 0.65}] \
-        [expr {$well_x2 - 0.65}] [expr {$well_y2 - 0.65}]
-
-    # n-well ring to VIN through the MOB_L drain bar
-    set tie_x [expr {$well_x1 + 0.795}]
-    rect m1 [expr {$tie_x - 0.16}] [expr {$nfet_drain_y - 0.2}] \
-        [dict get $rows MOB_L x0] [expr {$nfet_drain_y + 0.2}]
-    clamps::mcon $tie_x $nfet_drain_y
 
     # ------------------------------------------------------------------------
     # Substrate ring and wide straps
@@ -493,12 +450,6 @@ proc draw_clamps {} {
             [expr {$x + 1.0}] [expr {$vin_rail_y + 0.9}]
     }
 
-    # SINK straight up from the MSNK drain bar
-    rect m2 [expr {$sink_x - 1.0}] [expr {$nfet_drain_y - 0.2}] \
-        [expr {$sink_x + 1.0}] [expr {$top - 2.0}]
-    clamps::via1_field [expr {$sink_x - 1.0}] [expr {$nfet_drain_y - 0.2}] \
-        [expr {$sink_x + 1.0}] [expr {$nfet_drain_y + 1.8}]
-
     # ------------------------------------------------------------------------
     # Pins
     # ------------------------------------------------------------------------
@@ -506,7 +457,6 @@ proc draw_clamps {} {
     foreach x $vss_pins {lappend pin_list [list VSS $x 2.0]}
     foreach x $vin_pins {lappend pin_list [list VIN $x 2.0]}
     foreach entry $pins {lappend pin_list [list {*}$entry 0.6]}
-    lappend pin_list [list SINK $sink_x 2.0]
     set pin_list [lsort -real -index 1 $pin_list]
     foreach entry $pin_list {
         pin {*}$entry $top

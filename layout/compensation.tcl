@@ -186,7 +186,7 @@ proc draw_compensation {} {
     set ibp3_pin 8.0
     set k_pin    10.5
     set xr_pin   13.5
-    set odn_pin  15.5
+    set odp_pin  15.5
     set xg_pin   17.5
     set vss_pin  20.5
     set z_pin    [expr {$cc_x0 - 4.0}]
@@ -255,9 +255,11 @@ proc draw_compensation {} {
     # ------------------------------------------------------------------------
     # X2 clamps MXW and MXL, turned so that their X2 side faces the bus
     # ------------------------------------------------------------------------
-    set mxw_x $xr_pin
+    # MXW sits in a well of its own on XR, right of the XR pin, so that the
+    # well keeps 2.0 from the X2 well and its gate pad lands under the ODP pin.
+    set mxw_x [expr {$odp_pin - 0.82}]
     set mxw_y [expr {$band - 2.0}]
-    compensation::fet MXW nfet 1 0.5 1 90 $mxw_x $mxw_y top
+    compensation::fet MXW pfet 1 0.5 1 90 $mxw_x $mxw_y top
     set mxl_x [expr {$xg_pin - 0.485}]
     set mxl_y [expr {$band - 2.3}]
     compensation::fet MXL nfet 0.42 1 1 90 $mxl_x $mxl_y top
@@ -265,15 +267,24 @@ proc draw_compensation {} {
     rect m1 [expr {$mxw_x - 0.5}] [expr {$mxw_y + 0.28}] [expr {$mxw_x + 0.5}] $bus_y0
     rect m1 [expr {$mxl_x - 0.21}] [expr {$mxl_y + 0.53}] [expr {$mxl_x + 0.21}] $bus_y0
 
-    # XR from the lower side, ODN and XG from the gate pads
+    # MXW well tap under the source, tied to it: with its well on VIN the
+    # body effect left MXW without drive at VIN = 2.7 V
+    set mxw_tap_y [expr {$mxw_y - 1.085}]
+    compensation::tap mvnsd [expr {$mxw_x - 0.5}] [expr {$mxw_tap_y - 0.145}] \
+        [expr {$mxw_x + 0.5}] [expr {$mxw_tap_y + 0.145}]
+    compensation::strap [expr {$mxw_x - 0.4}] [expr {$mxw_tap_y - 0.085}] \
+        [expr {$mxw_x + 0.4}] [expr {$mxw_tap_y + 0.085}]
+    rect m1 [expr {$mxw_x - 0.3}] $mxw_tap_y [expr {$mxw_x + 0.3}] [expr {$mxw_y - 0.395}]
+    rect nwell [expr {$mxw_x - 0.83}] [expr {$mxw_tap_y - 0.475}] \
+        [expr {$mxw_x + 1.0}] [expr {$mxw_y + 0.87}]
+
+    # XR from the lower side over to its pin, ODP and XG from the gate pads
     compensation::via via1 $mxw_x [expr {$mxw_y - 0.395}]
-    rect m2 [expr {$mxw_x - 0.13}] [expr {$mxw_y - 0.395}] [expr {$mxw_x + 0.13}] $band
-    set odn_x [expr {$mxw_x + 0.775}]
-    compensation::via via1 $odn_x $mxw_y
-    rect m2 [expr {$odn_x - 0.13}] $mxw_y [expr {$odn_x + 0.13}] [expr {$band - 0.15}]
-    rect m2 [expr {$odn_x - 0.13}] [expr {$band - 0.45}] \
-        [expr {$odn_pin + 0.3}] [expr {$band - 0.15}]
-    rect m2 [expr {$odn_pin - 0.3}] [expr {$band - 0.45}] [expr {$odn_pin + 0.3}] $band
+    rect m2 [expr {$xr_pin - 0.13}] [expr {$mxw_y - 0.585}] \
+        [expr {$mxw_x + 0.13}] [expr {$mxw_y - 0.205}]
+    rect m2 [expr {$xr_pin - 0.13}] [expr {$mxw_y - 0.585}] [expr {$xr_pin + 0.13}] $band
+    compensation::via via1 $odp_pin $mxw_y
+    rect m2 [expr {$odp_pin - 0.13}] $mxw_y [expr {$odp_pin + 0.13}] $band
     compensation::via via1 $xg_pin $mxl_y
     rect m2 [expr {$xg_pin - 0.13}] $mxl_y [expr {$xg_pin + 0.13}] $band
 
@@ -408,7 +419,7 @@ proc draw_compensation {} {
     # ------------------------------------------------------------------------
     set pins [list [list X2 $x2_pin 0.6] [list VIN $vin_pin 2.0] [list IBN3 $ibn3_pin 0.6] \
         [list IBP3 $ibp3_pin 0.6] [list K $k_pin 0.6] [list XR $xr_pin 0.6] \
-        [list ODN $odn_pin 0.6] [list XG $xg_pin 0.6] [list VSS $vss_pin 2.0] \
+        [list ODP $odp_pin 0.6] [list XG $xg_pin 0.6] [list VSS $vss_pin 2.0] \
         [list Z $z_pin 0.6] {*}$gate_pins]
     foreach entry $pins {
         pin {*}$entry $top

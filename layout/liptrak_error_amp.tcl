@@ -58,24 +58,26 @@ proc pin {net x width top} {
 }
 
 set here [file dirname [file normalize [info script]]]
-foreach part {trim_dac input_stage clamps compensation} {
+foreach part {trim_dac input_stage clamps overshoot compensation} {
     source [file join $here $part.tcl]
 }
 
 # ------------------------------------------------------------------------------
 # Parts
 # ------------------------------------------------------------------------------
-# Two rows face a channel between them. The input stage and the compensation
-# stand below it side by side, so that the input stage's X2 pin meets the
-# compensation's X2 pin across one gap and C1 stays small; the clamps and
-# the trim DACs stand above it upside down, the DACs over the input stage.
+# Two rows face a channel between them. The overshoot guard, the input
+# stage and the compensation stand below it side by side, so that the input
+# stage's X2 pin meets the compensation's X2 pin across one gap and C1 stays
+# small; the clamps and the trim DACs stand above it upside down.
 draw_clamps
+draw_guard
 draw_trim_dac n
 draw_trim_dac p
 draw_input_stage
 draw_compensation
 
 set lower {
+    liptrak_ea_guard   xguard {}
     liptrak_ea_input   xinput {}
     liptrak_ea_comp    xcomp  {}
 }
@@ -99,7 +101,7 @@ set supplies     {VSS VIN}
 
 # ports of the subcircuit, in its order
 set ports {VIN VSS REF FB GATE SENSE IBN1 IBN2 IBN3 IBP1 IBP2 IBP3 BRDY
-           TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 SINK}
+           TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0 TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 DRAIN}
 
 # ------------------------------------------------------------------------------
 # Placement
