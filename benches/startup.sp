@@ -9,6 +9,7 @@
 .param vref_start = 1.0
 .param vref_final = 1.0
 .param tstep_at = 1
+.param rload = 10k
 
 *----------------------------------------------------------------------
 * supply ramp and reference
@@ -44,7 +45,7 @@ Xdut VIN VSS VREF VOUT FB TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0
 Cout     VOUT      esr       1u
 Resr     esr       0         20m
 Vsense   VOUT      FB        0
-Rload    VOUT      0         10k
+Rload    VOUT      0         {rload}
 
 .control
 set num_threads=1
@@ -56,6 +57,7 @@ let vhigh = vdd_v - 0.35
 let tstop = tramp_s + 1.5m
 let tstep_s = tramp_s + 0.5m
 let tstop_step = tstep_s + 1.5m
+let tstop_fall = tstep_s + 2.5m
 echo "vin $&vdd_v" > startup_op.txt
 echo "tramp $&tramp_s" >> startup_op.txt
 echo "tstep $&tstep_s" >> startup_op.txt
@@ -77,6 +79,15 @@ tran 1u $&tstop uic
 let supply_a = -i(vin)
 wrdata startup_high.txt v(vout) v(vref) supply_a v(vin) v(xdut.brdy)
 
+* VREF at VIN - 0.35 V, 0.1 mA
+let rlight = vhigh / 1e-4
+alterparam rload = $&rlight
+reset
+tran 1u $&tstop uic
+let supply_a = -i(vin)
+wrdata startup_light.txt v(vout) v(vref) supply_a v(vin) v(xdut.brdy)
+alterparam rload = 10k
+
 * VREF stepped from 0.4 V to 1.6 V after VIN is up
 alterparam vref_start = 0.4
 alterparam vref_final = 1.6
@@ -85,6 +96,14 @@ reset
 tran 1u $&tstop_step uic
 let supply_a = -i(vin)
 wrdata startup_step.txt v(vout) v(vref) supply_a v(vin) v(xdut.brdy)
+
+* VREF stepped down from 1.6 V to 1.0 V, which the sink must follow
+alterparam vref_start = 1.6
+alterparam vref_final = 1.0
+reset
+tran 1u $&tstop_fall uic
+let supply_a = -i(vin)
+wrdata startup_fall.txt v(vout) v(vref) supply_a v(vin) v(xdut.brdy)
 
 shell 'date +%s.%N >run_end.txt'
 .endc

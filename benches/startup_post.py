@@ -12,11 +12,16 @@ from liptrak import measure  # noqa: E402
 BAND_V = 10e-3       # settling band about VREF
 TAIL_S = 50e-6       # averaging span for the final supply current
 
-# case, data file, whether the reference is stepped after VIN is up
+# case, data file, whether the reference is stepped after VIN is up, and
+# whether it is a start-up.  A falling VREF is followed at the sink's
+# current and starts above its target, so it adds only its undershoot to
+# the bench's figures.
 CASES = (
-    ("nominal", "startup_nominal.txt", False),
-    ("high",    "startup_high.txt",    False),
-    ("step",    "startup_step.txt",    True),
+    ("nominal", "startup_nominal.txt", False, True),
+    ("high",    "startup_high.txt",    False, True),
+    ("light",   "startup_light.txt",   False, True),
+    ("step",    "startup_step.txt",    True,  True),
+    ("fall",    "startup_fall.txt",    True,  False),
 )
 
 
@@ -46,7 +51,7 @@ def measure_case(folder, point, case, name, stepped):
                          time, vout, vref, BAND_V, start)
     high = attempt(case, "overshoot", measure.overshoot, time, vout, vref, 0.0)
     low = attempt(case, "undershoot", measure.undershoot,
-                  time, vout, vref, BAND_V, start if stepped else 0.0)
+                  time, vout, vref, start if stepped else 0.0)
     bias = attempt(case, "bias", measure.ground_current, time, run["supply_a"],
                    vout, point["rload"], point["cout"], TAIL_S)
     return settle, high, low, bias
@@ -68,14 +73,15 @@ def main():
 
     figures = {"settle": [], "overshoot": [], "undershoot": []}
     bias = None
-    for case, name, stepped in CASES:
+    for case, name, stepped, start_up in CASES:
         settle, high, low, case_bias = measure_case(folder, point, case, name, stepped)
-        for figure, value, scale, unit in (("settle", settle, 1e6, "us"),
-                                           ("overshoot", high, 1e3, "mv"),
-                                           ("undershoot", low, 1e3, "mv")):
-            value = scaled(value, scale)
-            measure.report(f"{figure}_{case}_{unit}", value)
-            figures[figure].append(value)
+        measure.report(f"settle_{case}_us", scaled(settle, 1e6))
+        measure.report(f"undershoot_{case}_mv", scaled(low, 1e3))
+        figures["undershoot"].append(scaled(low, 1e3))
+        if start_up:
+            measure.report(f"overshoot_{case}_mv", scaled(high, 1e3))
+            figures["settle"].append(scaled(settle, 1e6))
+            figures["overshoot"].append(scaled(high, 1e3))
         if case == "nominal":
             bias = case_bias
 
@@ -87,7 +93,7 @@ def main():
         measure.report("run_s", measure.elapsed_s(folder), 3)
     except measure.MeasureError as error:
         print(f"startup: {error}", file=sys.stderr)
-    return 1 if measure.FAIL_HIGH in figures["settle"] else 0
+    return 1 if measure.FAIL_HIGH in figures["settle"] + figures["undershoot"] else 0
 
 
 if __name__ == "__main__":

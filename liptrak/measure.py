@@ -334,11 +334,19 @@ def overshoot(t, v, target, start):
     return max(0.0, float(np.max(excess)))
 
 
-def undershoot(t, v, target, band, start):
-    """Largest target - v after v first enters the band, never below 0."""
-    entry = first_entry(t, v, target, band, start)
-    flipped = 2 * np.broadcast_to(target, np.shape(t)) - np.asarray(v)
-    return overshoot(t, flipped, target, entry)
+def undershoot(t, v, target, start):
+    """Largest target - v after v first reaches the target at or after
+    start, never below 0; a signal that never reaches the target has not
+    crossed it and has no undershoot."""
+    t = _increasing(t)
+    v = np.asarray(v, dtype=float)
+    reached = (v >= np.broadcast_to(target, t.shape)) & (t >= start)
+    if not np.any(t >= start):
+        raise MeasureError("start lies after the run")
+    if not np.any(reached):
+        return 0.0
+    flipped = 2 * np.broadcast_to(target, t.shape) - v
+    return overshoot(t, flipped, target, float(t[np.argmax(reached)]))
 
 
 def mean_over(t, y, start, stop):

@@ -329,14 +329,22 @@ def test_overshoot_takes_the_highest_peak(peaks):
 
 
 @pytest.mark.parametrize("dips", [(0.03, 0.015), (0.015, 0.03)])
-def test_undershoot_after_entry(dips):
+def test_undershoot_after_reaching_the_target(dips):
     t = np.linspace(0, 1e-3, 1001)
     wave = np.where(t < 0.2e-3, 0.0, 1.0)
     wave = wave - dips[0] * (np.abs(t - 0.4e-3) < 0.5e-6) - dips[1] * (np.abs(t - 0.8e-3) < 0.5e-6)
-    # the rise from 0 V comes before the entry and does not count
-    assert measure.undershoot(t, wave, 1.0, 0.01, 0.0) == pytest.approx(0.03)
+    # the rise from 0 V comes before the target is reached and does not count
+    assert measure.undershoot(t, wave, 1.0, 0.0) == pytest.approx(0.03)
+
+
+def test_undershoot_ignores_the_approach_through_the_band():
+    t = np.linspace(0, 1e-3, 1001)
+    ramp = np.minimum(t / 0.5e-3, 1.0)
+    assert measure.undershoot(t, ramp, 1.0, 0.0) == 0.0
+    settles_below = np.minimum(t / 0.5e-3, 0.995)
+    assert measure.undershoot(t, settles_below, 1.0, 0.0) == 0.0
     with pytest.raises(MeasureError):
-        measure.undershoot(t, 0 * t, 1.0, 0.01, 0.0)
+        measure.undershoot(t, ramp, 1.0, 2e-3)
 
 
 def test_ground_current_removes_load_and_capacitor():
