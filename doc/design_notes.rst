@@ -248,7 +248,8 @@ tt). With the extracted core in CI the start-up settles within 145 us to
 312 us and overshoots by 42 mV to 91 mV (startup bench, every corner); the
 91 mV at ff_hot, -40 C, 1 us ramp comes from the inrush clamp losing its
 headroom near VIN (design review R25). The review of the sink after it was
-drawn also found it unlimited and slow to trip (R23, R24), which is open.
+drawn also found it unlimited and slow to trip (R23, R24); section 2.7
+gives the repair.
 
 2.2 Rz*C1
 ---------
@@ -325,6 +326,98 @@ the closed loop holds FB within a few parts per million there, so it is
 read at 10 kHz. The handover falls at 1.95 V (tt), 1.27 V (ss_cold) and
 2.35 V (ff_hot).
 
+2.7 Output sink, overshoot clamp and inrush replica
+---------------------------------------------------
+
+The review of the drawn sink found it unbounded (8.5 mA when the overshoot
+clamp lifted GATE), without gain in its trip, and the inrush replica out of
+headroom near VIN (design review R23 to R25). All three were repaired on
+the schematic, reviewed there by a second reader (R26 to R29) and repaired
+again before the parts were drawn.
+
+The inrush replica's drain cascode MSC now takes its gate from G, one Vsg
+of MSE below DRAIN, with MSE at MSC's current density at the 50 mA limit.
+SENSE then sits at DRAIN, so the replica keeps the pass device's Vds up to
+VOUT = VIN - 0.35 V, where it had let 0.7 A through.
+
+The sink and the lift of GATE are now driven by two comparators of FB
+against REF that share the output OD: the n pair MOA/MOB (1:4) near VIN and
+the p pair MQA/MQB (4:1) at low common mode. Each trips where its pair's
+share of the tail passes a quarter of a twin tail's current, so the
+threshold is a ratio of currents that does not move with the bias, and a
+small switched current gives hysteresis. On the schematic they trip 13 mV
+to 24 mV above REF and let go 4 mV to 14 mV above it (slow sweeps at every
+corner and at 0.4 V, 1.2 V to 2.0 V and VIN - 0.35 V of common mode), with
+a sigma of 1.3 mV (n side) and 2 mV (p side) over eight mismatch samples.
+The first n pair (4/4 and 16/4) had a sigma of 4.7 mV, and a trip set by
+the IBP1 and IBN3 mirrors moved from 11 mV to 51 mV over corners; the
+larger devices and the twin tails brought both within the band above.
+While either side is tripped, MSNK switches on a sink bounded by MSNL at
+500 times MSLD (0.3 mA to 0.5 mA), MXW ties X2 to XR, and MOM lifts GATE.
+The GATE hold's current no longer drives the sink.
+
+The second review found the light-load start-up still undershooting (R26):
+MOM held GATE at VIN, so at release Cc kicked X2 below its regulating level
+and GATE stayed above its 0.1 mA level while the load discharged the
+output, by 15.4 mV at ff, 3.6 V, -40 C. Four changes were tried before the
+lift was servoed (startup bench on the schematic, light case, ff and tt,
+-40 C):
+
+- a cascode under MRH at G, so that MRH sees the pass device's Vds near
+  dropout, left the undershoot at 11.5 mV and let VH2 collapse when VOUT
+  reached VIN, so the hold pinned GATE with the pass device on (removed);
+- MGC four and sixteen times wider and MRH at one finger moved GATE after
+  release by under 30 mV, because Cc, not MGC, set it;
+- a MOM of a fixed 60 uA could not lift GATE against MK2 and the hold at
+  -40 C, and the output stayed 20 mV to 30 mV high with the sink on;
+- switching MOM off from the hold current oscillated at 0.4 V of VREF.
+
+MOM now mirrors MMD, which MMT feeds with four times MKB's current while ODN
+is high, and MSQ returns twelve times the hold current into MG. The lift
+stays strong while GATE is below VH2 and stops where MGC carries about a
+twelfth of the lift reference, so GATE waits at VH2 and Cc keeps its
+regulating charge. XR had sat 68 mV to 128 mV above X2 in regulation,
+because MXR (0.42/0.6) was no slice of MS2; MXR is now 1/0.5 at a twentieth
+of MS2's current. MXW, a pfet with its well on VIN, had no drive with XR
+near 1.45 V at VIN = 2.7 V, so a falling VREF at 0.1 mA undershot by 23 mV
+(ss, -40 C); with its well on XR it undershoots by 5.9 mV. MKC holds IBN3 at
+one pfet threshold until BRDY, because IBN3 rose to 2.3 V while the bias
+started and MK2 then pulled GATE down through MHOLD (up to 1.05 A for under
+100 ns, review R29).
+
+The first extraction of the repaired core relaxed after the clamp let go
+(ff, 3.6 V, -40 C, VREF 1.0 V, 0.1 mA: pass pulses of 80 mA, startup bench
+settling after 1471 us, and an operating point 11.8 mV high at VREF 0.4 V
+in the loop bench). ODN fell at MOS's 60 nA over about 8 us, so the lift
+faded while MXW still held X2 at XR, which lies up to 100 mV above X2's
+regulating level because MS2 and its replica work at different drain
+voltages; GATE then fell freely. A Schmitt trigger (MTN1 to MTP3) now
+squares ODN into ODP, and an inverter gives ODS for the sink and the lift,
+so every clamp action switches at one instant.
+
+The startup bench gained a light case (0.1 mA, VREF = VIN - 0.35 V) and a
+falling VREF (1.6 V to 1.0 V at 0.1 mA), whose settling counts in no
+start-up figure because the sink sets it, and undershoot_mv is now taken
+after the output first reaches VREF, where it had counted the approach
+through the band. The rows startup_overshoot (60 mV, the budget of the
+architecture) and startup_undershoot (10 mV, the settling band) hold them.
+With the extracted core (startup bench, every corner, both ramps, both
+temperature ends) the start-up settles within 387 us and undershoots by at
+most 8.5 mV, a falling VREF settles within 1.31 ms, and the load step
+bench's recovery after the 20 mA release takes 83 us to 210 us. The
+overshoot stays within 59.4 mV except at ff_hot, -40 C with VREF = VIN -
+0.35 V, where it reaches 66.7 mV (1 us ramp) and 68.6 mV (1 ms ramp), so
+startup_overshoot stands in signoff/pending. The comparators act about
+1 us after VOUT passes VREF, and at the end of the inrush or at the exit
+from dropout the output rises by up to 50 mV/us. Three changes were tried
+for the dropout exit at tt, -40 C, 1 ms ramp, where MOX has under 1 V of
+drive (schematic): MOX at 10 um gave 139 mV and MOX at 60 um 89.7 mV with
+MOS at 0.5/2; MOS at 0.5/8 gave 53.6 mV; the trigger then added a delay
+(62.8 mV), which its nfets at 4 um and MOS at 0.5/16 brought back to 47 mV.
+The extracted wiring on OD and ODN adds 5 mV to 10 mV. The ground current
+at 0.1 mA is 89.6 uA (96.4 uA with mismatch), 6 uA more than before,
+mostly the comparators' tails.
+
 3. Crossings
 ============
 
@@ -393,13 +486,15 @@ is the thinnest loop figure; the first circuit gave 4.2 dB there.
 4. Drawn core
 =============
 
-The core is drawn by layout/liptrak_error_amp.tcl from four parts, each its
+The core is drawn by layout/liptrak_error_amp.tcl from five parts, each its
 own Magic subcell with its outside nets on met2 pins at one edge: the trim
 DACs (layout/trim_dac.tcl), the input stage with the summing cascode
-(layout/input_stage.tcl), the clamps with the output sink and GATE hold
-(layout/clamps.tcl), and the second stage with Rz, Cc and the devices on X2
-(layout/compensation.tcl). The input stage and the compensation stand in one
-row, the clamps and the DACs upside down in a row above, and a channel of
+(layout/input_stage.tcl), the clamps with the inrush replica's cascode, the
+GATE hold and the lift (layout/clamps.tcl), the overshoot comparators with
+the output sink (layout/overshoot.tcl), and the second stage with Rz, Cc and
+the devices on X2 (layout/compensation.tcl). The comparators, the input
+stage and the compensation stand in one row, the clamps and the DACs upside
+down in a row above, and a channel of
 met3 tracks between them joins the pins, with met2 risers from the lower row
 and met4 risers from the upper row so that risers of the two rows never
 meet. The input stage's X2 pin faces the compensation's X2 pin across the
@@ -424,7 +519,9 @@ CWX2 had estimated.
 The n input pair and the n DAC's units each sit in an isolated p-well of
 their own, both tied to TN, because they are drawn in different parts. A first floorplan with every
 part in one row left about 60 % of its 889 um by 278 um bounding box empty
-under the short parts; two rows facing the channel give 460 um by 328 um.
+under the short parts; two rows facing the channel gave 460 um by 328 um,
+and the comparators of section 2.7 (105.5 um by 144 um, beside the input
+stage) bring the core to 573.2 um by 332.3 um (0.191 mm2).
 
 4.1 Extracted netlist and run time
 ----------------------------------

@@ -13,7 +13,11 @@ netlists and its waveforms, which added R16 to R22. The output sink and
 GATE hold of R16 were reviewed by one reader who had no part in them after
 they had been drawn, with the requirement and the netlists, hand
 calculation and four simulations of the extracted core; that added R23 to
-R25, which are not mended yet.
+R25. Their repair was reviewed on the schematic, before it was drawn, by a
+second reader who had no part in it, with about 30 transient runs, 31
+comparator sweeps and two startup bench runs; that added R26 to R29. The
+repairs of R26 to R29 were simulated on the schematic and the extracted
+core but not reviewed again.
 The table below gives each finding with its failing case, its severity, the
 fix and the test or run that covers it. A run named here is a bench of
 signoff/liptrak.toml on the schematic.
@@ -194,11 +198,12 @@ signoff/liptrak.toml on the schematic.
        device fires 27.8 mA and then 7.1 mA with the output already above
        VREF
      - major
-     - not mended yet: the sink's trip becomes a differential pair (GATE
-       against the VH2 replica) with a tail that bounds the mirrored sink
-       at about 0.5 mA, and the overshoot clamp and the sink must not act
-       together
-     - open, listed in signoff/pending (sink_limit)
+     - the sink is switched by the overshoot comparators (ODN) and its
+       current is set by MSNL at 500 times MSLD, 0.3 mA to 0.5 mA; the
+       hold current no longer feeds it; MXW is a pfet, so X2 stays at XR
+       while the clamp acts
+     - startup bench, every corner; the second review saw 0.23 mA to
+       0.68 mA of sink and no pass pulse after the release
    * - R24
      - the trip is exponential in GATE - VH2 with no gain ahead of it, so
        the sink reaches 0.5 mA only 0.14 V to 0.24 V above VH2; after a
@@ -207,11 +212,14 @@ signoff/liptrak.toml on the schematic.
        209 us; a start-up at 0.1 mA with VREF = VIN - 0.35 V (ss, 2.7 V,
        125 C) undershoots by 9.8 mV against the 10 mV band
      - major
-     - not mended yet: a trip with gain (the pair of R23, or VOUT against
-       VREF plus a threshold with hysteresis), and startup and load-release
-       cases at 0.1 mA with VREF = VIN - 0.35 V with a limit on the
-       undershoot
-     - open, listed in signoff/pending (sink_trip)
+     - two comparators of FB against REF with a built-in threshold and
+       hysteresis, an n pair near VIN and a p pair at low common mode,
+       trip 13 mV to 24 mV above REF and let go 4 mV to 14 mV above it
+       (sigma 1.3 mV and 2 mV); the sink, the lift and the X2 hold act
+       while either is tripped
+     - startup bench with the light case (0.1 mA, VREF = VIN - 0.35 V) at
+       both ramps and a falling VREF, rows startup_undershoot and
+       startup_overshoot; load_step bench prints recovery_us
    * - R25
      - the inrush clamp's replica loses its headroom once VOUT passes about
        VIN - 1.45 V, because SENSE = VOUT + Vsg(MSC) reaches VIN; every
@@ -219,7 +227,42 @@ signoff/liptrak.toml on the schematic.
        about 50 mA, and the overshoot reaches 91 mV (ff_hot, -40 C, 1 us
        ramp) against the 60 mV budget
      - major
-     - not mended yet: hold the replica's drain at DRAIN, so it keeps its
-       headroom up to VIN - 0.35 V, and report the overshoot with a limit
-     - open, listed in signoff/pending (inrush_headroom); the startup row
-       (1000 us) is met
+     - MSC's gate is on G, one Vsg of MSE below DRAIN at MSC's current
+       density at the limit, so SENSE sits at DRAIN up to VIN - 0.35 V
+     - row startup_overshoot (60 mV); the second review measured 48.6 mA
+       to 52 mA near VOUT = VIN - 0.35 V
+   * - R26
+     - ff, 3.6 V, -40 C, 1 us ramp, 0.1 mA, VREF 3.25 V: MOM holds GATE at
+       VIN while the clamp acts, so at release Cc kicks X2 78 mV below its
+       regulating level, MGC holds GATE 0.16 V above VH2 with the pass
+       device near 1 uA, and the first stage must move about 46 pC at
+       0.15 uA; the output undershoots by 15.4 mV, and a falling VREF at
+       0.1 mA by 24 mV to 28 mV
+     - major
+     - the lift is servoed to the hold: MOM mirrors MMD, which MMT feeds
+       while ODN is high, and MSQ returns twelve times the hold current
+       into MG, so GATE stops near VH2 and Cc keeps its charge
+     - startup bench, light and fall cases, row startup_undershoot
+   * - R27
+     - in regulation at 0.1 mA, XR sits 68 mV to 128 mV above X2, because
+       MXR (0.42/0.6) is not a slice of MS2 (20/0.5); a hold at a level
+       would fire the pass device at release
+     - minor
+     - MXR is 1/0.5 at three times MKB's current, a twentieth of MS2
+     - startup bench, every corner
+   * - R28
+     - VREF 0.4 V, VIN 3.6 V, 0.1 mA, 125 C, ff: with MRH at one finger
+       GATE sits 16 mV above VH2 in regulation and MGC carries 1.18 uA
+     - minor
+     - MRH is two fingers again (about 20 uA of pass current); the hold
+       current no longer reaches the sink
+     - rows ground_current and ground_current_mismatch (iq bench)
+   * - R29
+     - ss, low passives, 3.6 V, -40 C, 1 us ramp: before BRDY, IBN3 rises
+       to 2.3 V while the bias starts, MK2 overpowers MHOLD and the pass
+       device carries up to 1.05 A for 50 ns to 100 ns (VOUT steps 29 mV
+       to 74 mV); at BRDY on a 1 ms ramp 142 mA flows for about 0.3 us
+     - minor
+     - MKC pulls IBN3 to one pfet threshold until BRDY; the pulse at BRDY
+       is the inrush loop's response time and stays
+     - startup bench, every corner; no row sees a pulse this short

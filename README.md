@@ -14,19 +14,20 @@ fixed tail current from the n pair to the p pair as the common mode falls. A
 PMOS common-source stage with Rz and a Miller capacitor drives the gate of a
 24 mm PMOS pass device. Each input pair has its own 5-bit trim DAC, set from
 pins, and the trim procedure in `liptrak/trim.py` turns tester measurements
-into the two codes. Once GATE rises past its level at about 20 µA of pass
-current, a hold takes the second stage's excess and an output sink of forty
-times that current pulls the output down, and a floor on the first stage's
-output stops it from winding up meanwhile, so a start-up settles within
-about 300 µs. The design review found that this sink has no current limit
-and acts late after a load release (findings R23 to R25 of
-`doc/design_review.rst`, listed in `signoff/pending`).
+into the two codes. Two comparators of FB against REF, an n pair near VIN
+and a p pair at low common mode, trip about 13 mV to 24 mV above VREF with
+hysteresis; while either is tripped, an output sink of about 0.4 mA pulls
+VOUT down, GATE is lifted to a hold at about 20 µA of pass current, and the
+first stage's output is held at its regulating level, so a start-up or a
+load release at light load is caught without winding the loop up. An inrush
+clamp from a 1:640 replica of the pass device, whose drain is held at the
+pass device's drain, limits the start-up current to about 50 mA.
 
 The error amplifier with both trim DACs, Rz and Cc is drawn in Magic by a
 short Tcl script (`layout/`) from the kit's device generators; it passes the
 kit's DRC and LVS, and every bench simulates its extracted netlist inside the
 regulator. The bias and the pass device stay schematic. The core measures
-460 µm by 328 µm (0.151 mm²). liptrak has no logic: the trim codes are pins,
+573.2 µm by 332.3 µm (0.191 mm²). liptrak has no logic: the trim codes are pins,
 so no logic bench, gate-level run or OpenROAD flow is part of it.
 
 ## 1 Block diagram
@@ -41,9 +42,9 @@ The blocks and the nets between them are shown below.
   │ beta mult.,  │  IBP1..3   │  n and p pairs, switch, │        │ 24 mm PMOS     │ DRAIN  strap
   │ start-up,    ├───────────►│  summing cascode,       │◄───────┤ 1:640 replica  ├──────/\/\──── VOUT
   │ bias ready   │  BRDY      │  second stage, Rz, Cc,  │ SENSE  └────────────────┘  │   (met4)
-  └──────────────┘───────────►│  clamps, GATE hold,     │                            │
+  └──────────────┘───────────►│  clamps, comparators,   │                            │
                               │  sink, trim DAC n, p    ├────────────────────────────┘
-                              └──┬──────┬──────┬────────┘ SINK
+                              └──┬──────┬──────┬────────┘ DRAIN
                            VREF ─┘  FB ─┘   TRIMN4..0, TRIMP4..0
 ```
 
