@@ -555,8 +555,15 @@ tried and rejected: it moved a held tracking error by 0.96 mV.
 
 Every binding row of the specification is met with the extracted core in
 the regulator in the CI run that the README names; the model's row waits for
-the model. The thinnest margins are the gain spread (5.17 dB against 6 dB at
-ff_hot, 20 mA), which rose with the shorter MS2 of 2.2, and the phase margin
-with 1.5 uF at 0.1 mA and 125 C (49.8 deg against 45 deg). The start-up,
-once the thinnest margin at 949 us, now settles within 312 us, and the
-tracking error after trim reaches 1.35 mV, inside the 2 mV stretch goal.
+the model, and the project's startup_overshoot row is missed (section 2.7).
+The thinnest margins are the gain spread (5.23 dB against 6 dB at ff_hot,
+20 mA), which rose with the shorter MS2 of 2.2, and the phase margin with
+1.5 uF at 0.1 mA and 125 C (49.4 deg against 45 deg). The start-up, once
+the thinnest margin at 949 us, now settles within 388 us, and the tracking
+error after trim reaches 1.72 mV, inside the 2 mV stretch goal.
+
+CI's time is the other thin margin. With the comparators of section 2.7 the
+extracted netlist holds 331 transistors and 1083 capacitors, and the benches
+ran about twice as long as before: ``make check`` took 1581 s and the whole
+of ``.ci/run`` 26 minutes on 8 cores, with ea_gain's longest single run at
+820 s and trim at 3463 CPU-s in all.

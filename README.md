@@ -51,9 +51,10 @@ The blocks and the nets between them are shown below.
 ## 2 Results
 
 The table below gives every row as judged by `.ci/run` on a fresh clone of
-commit 1695b20 with an empty HOME (`make check`, signoff 1.6c, tt, ss_cold
+commit 902dc13 with an empty HOME (`make check`, signoff 1.6c, tt, ss_cold
 and ff_hot, eight mismatch samples for the tracking and ground-current
-rows; 773 s for `make check` on 8 cores). Every figure comes from the whole
+rows; 1581 s for `make check` and 26 min for the whole of `.ci/run` on 8
+cores). Every figure comes from the whole
 regulator with the drawn core's extracted netlist (`make pex`) in place of
 the error amplifier, while the bias and the pass device are their xschem
 schematics with junction areas and the top level holds its estimated wire
@@ -63,37 +64,41 @@ with the run that made it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Tracking error after trim, Vref 0.4 V to VIN - 0.35 V, 0.1 to 20 mA | at most 4 mV | 1.346 mV | ss_cold temp=125 sample 3 | met, extracted core |
-| Error-amplifier DC gain spread over the common-mode range | at most 6 dB | 5.171 dB | ff_hot | met, extracted core |
+| Tracking error after trim, Vref 0.4 V to VIN - 0.35 V, 0.1 to 20 mA | at most 4 mV | 1.725 mV | ff_hot temp=125 sample 6 | met, extracted core |
+| Error-amplifier DC gain spread over the common-mode range | at most 6 dB | 5.233 dB | ff_hot | met, extracted core |
 | Dropout at 20 mA, VIN 2.7 V, output 20 mV below Vref | at most 250 mV | 19.03 mV | ss_cold iload=0.02 temp=125 | met, extracted core |
-| Phase margin of the regulation loop, 0.1 to 20 mA | at least 45 deg | 57.80 deg | ff_hot iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
-| Output deviation for a 0.1 to 20 mA load step with 1 us edges | at most 60 mV | 41.83 mV | ff_hot vref=vdd-0.35 | met, extracted core |
-| PSRR at 10 kHz, 20 mA | at least 40 dB | 47.41 dB | ff_hot iload=0.02 temp=125 vref=vdd-0.35 | met, extracted core |
-| Ground current at 0.1 mA load | at most 150 uA | 83.49 uA | tt iload=0.0001 vref=vdd-0.35 | met, extracted core |
-| Whole regulator in transient, centre trim code, typical | at most 4 mV | 0.437 mV | tt | met, extracted core |
-| Whole regulator in transient, centre trim code | at most 10 mV | 0.437 mV | tt | met, extracted core |
-| Start-up from a VIN ramp until the output stays within 10 mV of Vref | at most 1000 us | 312.4 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
+| Phase margin of the regulation loop, 0.1 to 20 mA | at least 45 deg | 57.28 deg | ff_hot iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
+| Output deviation for a 0.1 to 20 mA load step with 1 us edges | at most 60 mV | 41.71 mV | ff_hot vref=vdd-0.35 | met, extracted core |
+| PSRR at 10 kHz, 20 mA | at least 40 dB | 47.43 dB | ff_hot iload=0.02 temp=125 vref=vdd-0.35 | met, extracted core |
+| Ground current at 0.1 mA load | at most 150 uA | 89.62 uA | tt iload=0.0001 vref=vdd-0.35 | met, extracted core |
+| Whole regulator in transient, centre trim code, typical | at most 4 mV | 0.364 mV | tt | met, extracted core |
+| Whole regulator in transient, centre trim code | at most 10 mV | 0.418 mV | ff_hot | met, extracted core |
+| Start-up from a VIN ramp until the output stays within 10 mV of Vref | at most 1000 us | 387.5 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
 | Model unity-gain crossover at 20 mA against the transistors | at most 20 % | not measured | - | open, the model is not built |
-| Tracking error after trim, tight goal (stretch) | at most 2 mV | 1.346 mV | ss_cold temp=125 sample 3 | met, extracted core |
+| Tracking error after trim, tight goal (stretch) | at most 2 mV | 1.725 mV | ff_hot temp=125 sample 6 | met, extracted core |
 | PSRR at 100 kHz, 20 mA, from the model (stretch) | at least 25 dB | not measured | - | open, the model is not built |
 
 The project's own rows are listed below, from the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain margin of the regulation loop, 0.1 to 20 mA | at least 6 dB | 13.23 dB | ss_cold iload=0.02 temp=-40 vref=0.4 | met, extracted core |
-| Phase margin with 0.7 uF and 1.5 uF at the output | at least 45 deg | 49.75 deg | ff_hot cout=1.5u iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
-| Gain margin with 0.7 uF and 1.5 uF at the output | at least 6 dB | 9.74 dB | tt cout=0.7u iload=0.02 temp=-40 vref=0.4 | met, extracted core |
-| Ground current at 0.1 mA load, mismatch samples | at most 150 uA | 91.08 uA | tt iload=0.0001 vref=vdd-0.35 sample 4 | met, extracted core |
-| Drawn error amplifier's DC gain from FB to GATE (`liptrak_core.toml`) | at least 80 dB | 84.64 dB | ff_hot iload=0.0001 vref=vdd-0.35 | met, held open by signoff |
+| Gain margin of the regulation loop, 0.1 to 20 mA | at least 6 dB | 13.80 dB | ss_cold iload=0.02 temp=-40 vref=0.4 | met, extracted core |
+| Phase margin with 0.7 uF and 1.5 uF at the output | at least 45 deg | 49.38 deg | ff_hot cout=1.5u iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
+| Gain margin with 0.7 uF and 1.5 uF at the output | at least 6 dB | 10.33 dB | ss_cold cout=0.7u iload=0.02 temp=-40 vref=0.4 | met, extracted core |
+| Ground current at 0.1 mA load, mismatch samples | at most 150 uA | 96.39 uA | tt iload=0.0001 vref=vdd-0.35 sample 4 | met, extracted core |
+| Overshoot above Vref during start-up, every case of the bench | at most 60 mV | 68.61 mV | ff_hot temp=-40 tramp=0.001 | missed, extracted core, in `signoff/pending` |
+| Dip below Vref after the output first reaches it at start-up | at most 10 mV | 8.506 mV | tt temp=-40 tramp=1e-06 | met, extracted core |
+| Drawn error amplifier's DC gain from FB to GATE (`liptrak_core.toml`) | at least 80 dB | 84.26 dB | ff_hot iload=0.0001 vref=vdd-0.35 | met, held open by signoff |
 
 `signoff/liptrak_core.toml` passes DRC (the kit's KLayout deck and Magic's
 full rules), LVS and extraction on the drawn core, and both planted faults
 (the pass device drawn one finger wide, caught by the dropout row, and a
 DAC unit wired to the wrong code bit, caught by LVS) were caught in that
 run. Both configurations end in SIGNOFF OPEN, which is not a sign-off: the
-model's rows wait for the Verilog-A model, and signoff holds the core's own
-gain row open while the bias and the pass device around it stay schematic.
+model's rows wait for the Verilog-A model, signoff holds the core's own
+gain row open while the bias and the pass device around it stay schematic,
+and the start-up overshoot misses its 60 mV budget at ff_hot, -40 C with
+VREF = VIN - 0.35 V (design notes, section 2.7).
 Each open item stands in `signoff/pending`.
 
 ## 3 Pins
