@@ -483,6 +483,16 @@ current rises as its resistor falls; the specification sets that row at
 the typical corner only. The gain margin at ff_high_rc with 0.7 uF, 7.2 dB,
 is the thinnest loop figure; the first circuit gave 4.2 dB there.
 
+After the repair of section 2.7, the startup and iq benches were run again at
+the four crossings with the extracted core (``signoff sim
+crossings/liptrak_crossings.toml startup`` and ``iq``; the other benches
+were not run again there). The start-up settles within 469 us (ff_high_rc,
+125 C, 1 us ramp) and undershoots by at most 7.3 mV, and the overshoot
+reaches 68.9 mV (ss_cold_3v6, -40 C, 1 ms ramp, VREF = VIN - 0.35 V), as at
+ff_hot in CI. The ground current at 0.1 mA reaches 138.1 uA at ss_low_rc,
+and 145.2 uA with mismatch samples, against the 150 uA that the
+specification sets at the typical corner.
+
 4. Drawn core
 =============
 
