@@ -3,31 +3,7 @@
 # ==============================================================================
 
 namespace eval clamps {
-    variable defs [dict create]
     variable devices [dict create]
-}
-
-proc clamps::via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc clamps::via1_field {x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    rect m2 $x1 $y1 $x2 $y2
-    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc clamps::mcon {x y} {
-    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Row of mcons along a horizontal tap strip, under m1 drawn separately
-proc clamps::strap {x1 x2 yc} {
-    rect mcon $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
 }
 
 # ------------------------------------------------------------------------------
@@ -45,24 +21,9 @@ proc clamps::strip {name k} {
 # nfets from the top of their diffusion with the gate row above it.  Gate
 # contacts carry li only, so that drain strips can cross the gate row in m1.
 proc clamps::place {name type w l nf x0 edge} {
-    variable defs
     variable devices
-    set key "$type $w $l $nf"
-    if {![dict exists $defs $key]} {
-        if {$type eq "pfet"} {
-            set topc 0
-            set botc 1
-        } else {
-            set topc 1
-            set botc 0
-        }
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 clamps_tmp \
-            w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc viagate 0
-        dict set defs $key [instance list celldef clamps_tmp]
-        select cell clamps_tmp
-        delete
-    }
+    set bottom [expr {$type eq "pfet"}]
+    set def [kit_fet $type $w $l $nf [expr {!$bottom}] $bottom]
     set pitch [expr {$l + 0.29}]
     set cx [expr {$x0 + $nf * $pitch / 2.0}]
     if {$type eq "pfet"} {
@@ -71,7 +32,7 @@ proc clamps::place {name type w l nf x0 edge} {
         set cy [expr {$edge - $w / 2.0 + 0.155}]
     }
     select clear
-    getcell [dict get $defs $key] child 0 0 parent [um $cx] [um $cy]
+    getcell $def child 0 0 parent [um $cx] [um $cy]
     identify $name
     select clear
     dict set devices $name [dict create nf $nf x0 $x0 pitch $pitch]
@@ -313,9 +274,9 @@ proc draw_clamps {} {
             set bar_x2 [expr {max($x0 + $last_drain * $pitch + 0.115, $drain_x + 0.16)}]
             if {$drain eq $gate_net && $gate eq "pad"} {
                 set bar_x1 [expr {$x0 - 0.86}]
-                clamps::via1 [expr {$x0 - 0.7}] $drain_y
+                via1_pad [expr {$x0 - 0.7}] $drain_y
             } else {
-                clamps::via1 $drain_x $drain_y
+                via1_pad $drain_x $drain_y
             }
             rect m1 $bar_x1 [expr {$drain_y - 0.2}] $bar_x2 [expr {$drain_y + 0.2}]
 
@@ -331,7 +292,7 @@ proc draw_clamps {} {
                 }
                 rect m1 $bar_x1 [expr {$source_y - 0.3}] $bar_x2 [expr {$source_y + 0.3}]
                 if {![dict exists $bar_pins $source]} {
-                    clamps::via1 [expr {$x0 + $pitch}] $source_y
+                    via1_pad [expr {$x0 + $pitch}] $source_y
                 }
             }
 
@@ -340,8 +301,8 @@ proc draw_clamps {} {
                 set pad_x [expr {$x0 - 0.7}]
                 rect li [expr {$pad_x - 0.165}] [expr {$gate_y - 0.085}] \
                     [expr {$x0 + 0.2}] [expr {$gate_y + 0.085}]
-                clamps::mcon $pad_x $gate_y
-                clamps::via1 $pad_x $gate_y
+                mcon_pad $pad_x $gate_y
+                via1_pad $pad_x $gate_y
             } else {
                 rect li [expr {$x0 - $gap - 0.2}] [expr {$gate_y - 0.085}] \
                     [expr {$x0 + 0.2}] [expr {$gate_y + 0.085}]
@@ -366,7 +327,7 @@ proc draw_clamps {} {
         }
         rect m2 [expr {$x - 0.16}] [expr {min($y, $track_y) - 0.16}] \
             [expr {$x + 0.16}] [expr {max($y, $track_y) + 0.16}]
-        clamps::via1 $x $track_y
+        via1_pad $x $track_y
     }
     dict for {net span} $spans {
         lassign $span x1 x2
@@ -381,7 +342,7 @@ proc draw_clamps {} {
         if {[dict exists $bar_pins $net]} {
             set y [dict get $rows [dict get $bar_pins $net] source_y]
             rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$top - 2.0}]
-            clamps::via1 $x $y
+            via1_pad $x $y
         }
     }
 
@@ -413,7 +374,7 @@ proc draw_clamps {} {
         rect nwell [expr {$x1 - 0.5}] [expr {$pfet_bottom - 0.6}] \
             [expr {$x2 + 0.5}] [expr {$tap_y + 0.5}]
         tap mvnsd $x1 [expr {$tap_y - 0.145}] $x2 [expr {$tap_y + 0.145}]
-        clamps::strap [expr {$x1 + 0.35}] [expr {$x2 - 0.35}] $tap_y
+        mcon_row [expr {$x1 + 0.35}] [expr {$x2 - 0.35}] $tap_y
     }
     set tap_x1 [expr {$pfet_left + 0.5}]
     foreach {cut1 cut2} [concat $cuts [expr {$pfet_right - 0.5}] 0] {
@@ -422,14 +383,14 @@ proc draw_clamps {} {
             foreach y [list $vin_rail_y $lower_tap_y] {
                 tap mvnsd $tap_x1 [expr {$y - 0.145}] $tap_x2 [expr {$y + 0.145}]
             }
-            clamps::strap [expr {$tap_x1 + 0.5}] [expr {$tap_x2 - 0.5}] $vin_rail_y
+            mcon_row [expr {$tap_x1 + 0.5}] [expr {$tap_x2 - 0.5}] $vin_rail_y
         }
         set tap_x1 [expr {max($tap_x1, $cut2 + 0.5)}]
     }
     foreach x $vin_straps {
-        clamps::mcon $x $lower_tap_y
-        clamps::via1 $x $lower_tap_y
-        clamps::via1 $x $vin_rail_y
+        mcon_pad $x $lower_tap_y
+        via1_pad $x $lower_tap_y
+        via1_pad $x $vin_rail_y
         rect m2 [expr {$x - 0.16}] $lower_tap_y [expr {$x + 0.16}] $vin_rail_y
     }
 
@@ -437,16 +398,16 @@ proc draw_clamps {} {
     # Substrate ring and wide straps
     # ------------------------------------------------------------------------
     tap_ring mvpsd 0 0 $width [expr {$top - 2.3}]
-    clamps::strap 0.5 [expr {$width - 0.5}] 0.145
+    mcon_row 0.5 [expr {$width - 0.5}] 0.145
 
     foreach x $vss_pins {
         rect m2 [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$top - 2.0}]
-        clamps::via1_field [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$vss_rail_top - 0.1}]
+        via1_field [expr {$x - 1.0}] 0.3 [expr {$x + 1.0}] [expr {$vss_rail_top - 0.1}]
     }
     foreach x $vin_pins {
         rect m2 [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
             [expr {$x + 1.0}] [expr {$top - 2.0}]
-        clamps::via1_field [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
+        via1_field [expr {$x - 1.0}] [expr {$vin_rail_y - 0.9}] \
             [expr {$x + 1.0}] [expr {$vin_rail_y + 0.9}]
     }
 

@@ -49,6 +49,47 @@ proc tap_ring {type x1 y1 x2 y2} {
     tap $type [expr {$x2 - 0.29}] $y1 $x2 $y2
 }
 
+# via1 with its m1 and m2 pads, centred on x y
+proc via1_pad {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via1_field {x1 y1 x2 y2} {
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# mcon with its li and m1 pads, centred on x y
+proc mcon_pad {x y} {
+    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Row of mcons along the li of a horizontal tap strip, under m1 drawn separately
+proc mcon_row {x1 x2 yc} {
+    rect mcon $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
+}
+
+# The kit's transistor, generated once per parameter set and kept for getcell
+set kit_fets [dict create]
+proc kit_fet {type w l nf topc botc} {
+    global kit_fets
+    set key "$type $w $l $nf $topc $botc"
+    if {![dict exists $kit_fets $key]} {
+        box 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__${type}_g5v0d10v5 kit_fet_tmp \
+            w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc viagate 0
+        dict set kit_fets $key [instance list celldef kit_fet_tmp]
+        select cell kit_fet_tmp
+        delete
+    }
+    return [dict get $kit_fets $key]
+}
+
 # Pin of a part: met2, 2 um tall, its top on the part's top edge
 proc pin {net x width top} {
     set half [expr {$width / 2.0}]

@@ -3,37 +3,10 @@
 # ==============================================================================
 
 namespace eval guard {
-    variable defs    [dict create]
     variable columns [dict create]
     variable gates   [dict create]
     variable bus     [dict create]
     variable ties    [dict create]
-}
-
-# ------------------------------------------------------------------------------
-# Contacts and wires, um
-# ------------------------------------------------------------------------------
-proc guard::via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc guard::via1_field {x1 y1 x2 y2} {
-    rect m1 $x1 $y1 $x2 $y2
-    rect m2 $x1 $y1 $x2 $y2
-    rect via1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-proc guard::mcon {x y} {
-    rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# mcon row along the li of a horizontal tap strip, under m1 drawn separately
-proc guard::strap {x1 x2 yc} {
-    rect mcon $x1 [expr {$yc - 0.085}] $x2 [expr {$yc + 0.085}]
 }
 
 proc guard::hbar {x1 x2 y {width 0.32}} {
@@ -49,23 +22,6 @@ proc guard::vwire {x y1 y2 {width 0.3}} {
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# One kit device per parameter set, kept and placed again by getcell
-proc guard::device {type w l nf side} {
-    variable defs
-    set key "$type $w $l $nf $side"
-    if {![dict exists $defs $key]} {
-        set topc [expr {$side eq "top"}]
-        set botc [expr {$side eq "bottom"}]
-        box 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__${type}fet_g5v0d10v5 guard_tmp \
-            w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc viagate 0
-        dict set defs $key [instance list celldef guard_tmp]
-        select cell guard_tmp
-        delete
-    }
-    return [dict get $defs $key]
-}
-
 # A strip is read left to right as net {l gate_net} net ..., and a "|"
 # starts the next kit device on a diffusion of its own.  The kit draws every
 # region between gates 0.29 wide with a contact column of li, mcon and a
@@ -96,7 +52,7 @@ proc guard::strip {name type x0 y0 w items side} {
     set count 0
     foreach item [linsert $items end |] {
         if {$item eq "|"} {
-            set def [device $type $w $l $nf $side]
+            set def [kit_fet ${type}fet $w $l $nf [expr {$side eq "top"}] [expr {$side eq "bottom"}]]
             select clear
             getcell $def child 0 0 parent [um [expr {($x1 + $x) / 2.0}]] [um $cy]
             identify [expr {"|" in $items ? "${name}_$count" : $name}]
@@ -120,6 +76,28 @@ proc guard::strip {name type x0 y0 w items side} {
     return [expr {$x - $gap}]
 }
 
+# Comparator pair: two-finger units in the given order of A (FB) and B
+# (REF), with the drains of each, a dummy at each end tied to the bulk, and
+# REF and FB led from the gates to their columns at ref_x and fb_x
+proc guard::pair {name type x0 y0 order drains bulk y_tap y_dummy y_ref y_fb ref_x fb_x} {
+    set items [list $bulk [list 4 $bulk] $bulk]
+    foreach key $order {
+        set gate [dict get {A FB B REF} $key]
+        lappend items | $bulk [list 4 $gate] [dict get $drains $key] [list 4 $gate] $bulk
+    }
+    lappend items | $bulk [list 4 $bulk] $bulk
+    set end [strip $name $type $x0 $y0 16 $items top]
+    to_tap $name $bulk $y_tap
+    dummy_ties $name $bulk $y_dummy
+    stubs $name REF $y_ref
+    stubs $name FB $y_fb
+    hbar [expr {$ref_x - 0.16}] [expr {$end - 2.0}] $y_ref
+    hbar [expr {$fb_x - 0.16}] [expr {$end - 2.0}] $y_fb
+    via1_pad $ref_x $y_ref
+    via1_pad $fb_x $y_fb
+    return $end
+}
+
 # Contact columns of one net in the named strips
 proc guard::column_x {names net} {
     variable columns
@@ -139,7 +117,7 @@ proc guard::column_x {names net} {
 proc guard::bar {names net y {x_from {}} {x_to {}}} {
     set xs [column_x $names $net]
     foreach x $xs {
-        via1 $x $y
+        via1_pad $x $y
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
@@ -193,9 +171,9 @@ proc guard::gate_stub {name k y} {
     variable gates
     lassign [lindex [dict get $gates $name] $k] gx1 gx2 net pc_y
     set x [expr {($gx1 + $gx2) / 2.0}]
-    mcon $x $pc_y
+    mcon_pad $x $pc_y
     rect m1 [expr {$x - 0.16}] [expr {min($y, $pc_y)}] [expr {$x + 0.16}] [expr {max($y, $pc_y)}]
-    via1 $x $y
+    via1_pad $x $y
     return $x
 }
 
@@ -257,7 +235,7 @@ proc guard::riser {name net y} {
     set y2 [dict get $columns $name y2]
     set edge [expr {$y > $y2 ? $y2 : $y1}]
     rect m1 [expr {$x - 0.115}] [expr {min($edge, $y)}] [expr {$x + 0.115}] [expr {max($edge, $y)}]
-    via1 $x $y
+    via1_pad $x $y
     return $x
 }
 
@@ -287,7 +265,7 @@ proc guard::bus_gate {names net} {
     variable bus
     set x [dict get $bus $net]
     set y [gate_bar $names $net [expr {$x + 0.085}]]
-    mcon $x $y
+    mcon_pad $x $y
     tie $net $y li
 }
 
@@ -307,7 +285,7 @@ proc guard::draw_bus {pins y_top} {
         foreach tie [dict get $ties $net] {
             lassign $tie y kind
             if {$kind eq "via"} {
-                via1 $x $y
+                via1_pad $x $y
             }
         }
     }
@@ -382,19 +360,19 @@ proc draw_guard {} {
         {source VSS R QR L QD side top}]
     guard::to_tap $mirror_q VSS 0.145
     rect m1 0 0 $width 0.6
-    guard::strap 0.5 [expr {$width - 0.5}] 0.145
+    mcon_row 0.5 [expr {$width - 0.5}] 0.145
     guard::bus_bar $mirror_q QR 5.0
     guard::bus_bar $mirror_q QD 8.0
 
     # Diode gates down to the QR bar
     set y [guard::gate_bar $mirror_q QR 86.3]
-    guard::mcon 86.3 $y
+    mcon_pad 86.3 $y
     guard::vwire 86.3 5.0 $y 0.32
-    guard::via1 86.3 5.0
+    via1_pad 86.3 5.0
 
     tap mvpsd 0 [expr {$q_tap - 0.145}] $nfet_end [expr {$q_tap + 0.145}]
     rect m1 0 [expr {$q_tap - 0.25}] $nfet_end [expr {$q_tap + 0.25}]
-    guard::strap 0.5 [expr {$nfet_end - 0.3}] $q_tap
+    mcon_row 0.5 [expr {$nfet_end - 0.3}] $q_tap
 
     # ------------------------------------------------------------------------
     # MODR and MOL: two rows of five units, R R R L R under R L R R R
@@ -417,9 +395,9 @@ proc draw_guard {} {
             rect li 46.915 [expr {$y - 0.35}] 47.085 $y
             set y [expr {$y - 0.35}]
         }
-        guard::mcon 47.0 $y
+        mcon_pad 47.0 $y
         guard::vwire 47.0 $odr_y $y 0.32
-        guard::via1 47.0 $odr_y
+        via1_pad 47.0 $odr_y
     }
 
     # ------------------------------------------------------------------------
@@ -436,9 +414,9 @@ proc draw_guard {} {
     guard::bus_bar MSLP VSL 50.0
     guard::bus_bar MOX ODN 51.0
     set y [guard::gate_bar MOX OD 63.16]
-    guard::mcon 63.0 $y
+    mcon_pad 63.0 $y
     guard::vwire 63.0 $y 48.0 0.32
-    guard::via1 63.0 48.0
+    via1_pad 63.0 48.0
 
     # MQHT and MQH
     guard::strip MQHT p 53.0 $lower_y0 2 {VIN {4 IBP1} QHS} top
@@ -512,12 +490,12 @@ proc draw_guard {} {
     guard::bar {MTN MTN3} TN1 76.5
     guard::bar MTP3 VSS 68.5 {} [expr {$trig_vss + 0.16}]
     guard::bar MTN3 VIN 76.5 {} [expr {$trig_vin + 0.16}]
-    guard::via1 $trig_vss 68.5
-    guard::via1 $trig_vin 76.5
+    via1_pad $trig_vss 68.5
+    via1_pad $trig_vin 76.5
     guard::vwire $trig_vin [expr {$tail_tap - 0.3}] 76.66
     guard::vwire $trig_vss 68.34 94.56
-    guard::mcon $trig_vss $trig_tap
-    guard::via1 $trig_vss 94.4
+    mcon_pad $trig_vss $trig_tap
+    via1_pad $trig_vss 94.4
 
     # Output columns across the rows, and bus ties
     foreach {name net} {MTP ODP MIP ODS} {
@@ -525,17 +503,17 @@ proc draw_guard {} {
         rect m1 [expr {$x - 0.115}] [expr {$tail_y0 + 2}] [expr {$x + 0.115}] $trig_y0
     }
     set x [guard::gate_x MTP 0]
-    guard::mcon $x 70.8
-    guard::via1 $x 70.8
+    mcon_pad $x 70.8
+    via1_pad $x 70.8
     guard::bus_wire ODN $x 70.8
     set x [guard::gate_x MTP3 0]
-    guard::mcon $x 73.0
-    guard::via1 $x 73.0
+    mcon_pad $x 73.0
+    via1_pad $x 73.0
     set x [lindex [guard::column_x MTP ODP] 0]
-    guard::via1 $x 73.0
+    via1_pad $x 73.0
     guard::bus_wire ODP $x 73.0
     set x [lindex [guard::column_x MIP ODS] 0]
-    guard::via1 $x 74.0
+    via1_pad $x 74.0
     guard::bus_wire ODS $x 74.0
 
     # ------------------------------------------------------------------------
@@ -547,7 +525,7 @@ proc draw_guard {} {
     foreach {y x2} [list $lower_tap $mox_end $mid_tap $mox_end $tail_tap $trig_end] {
         tap mvnsd 1.05 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
         rect m1 0.8 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
-        guard::strap 1.35 [expr {$x2 - 0.06}] $y
+        mcon_row 1.35 [expr {$x2 - 0.06}] $y
     }
     guard::vwire $vin_left [expr {$lower_tap - 0.3}] [expr {$top_tap + 0.16}] 0.4
     rect m1 $trig_end [expr {$tail_tap - 0.3}] $trig_vin [expr {$tail_tap + 0.3}]
@@ -556,8 +534,8 @@ proc draw_guard {} {
     tap mvnsd 1.05 [expr {$top_tap - 0.145}] $tail_end [expr {$top_tap + 0.145}]
     guard::hbar $vin_left [expr {$vin_mid + 0.3}] $top_tap 0.5
     foreach x [list $vin_left 20.0 40.0 $vin_mid] {
-        guard::mcon $x $top_tap
-        guard::via1 $x $top_tap
+        mcon_pad $x $top_tap
+        via1_pad $x $top_tap
     }
 
     # ------------------------------------------------------------------------
@@ -566,7 +544,7 @@ proc draw_guard {} {
     set island_taps {26.245 30.745}
     foreach y $island_taps {
         tap mvpsd 63.5 [expr {$y - 0.145}] $nfet_end [expr {$y + 0.145}]
-        guard::mcon 63.7 $y
+        mcon_pad 63.7 $y
     }
     guard::vwire 63.7 [expr {$q_tap - 0.25}] [expr {[lindex $island_taps end] + 0.16}]
 
@@ -580,9 +558,9 @@ proc draw_guard {} {
     rect m1 [expr {$x1 - 0.115}] 22.8 [expr {$x2 + 0.115}] 23.1
     set y [guard::gate_y MOH]
     rect li 84.8 [expr {$y - 0.085}] [guard::gate_x MOH 0] [expr {$y + 0.085}]
-    guard::mcon 84.9 $y
+    mcon_pad 84.9 $y
     guard::vwire 84.9 $y 25.3 0.32
-    guard::via1 84.9 25.3
+    via1_pad 84.9 25.3
     guard::bus_wire ODN 84.9 25.3
     guard::bus_wire OD [guard::riser MOH OD 26.0] 26.0
 
@@ -605,44 +583,31 @@ proc draw_guard {} {
     guard::bus_wire IBN3 [guard::gate_stub MOS 0 36.0] 36.0
     guard::bus_wire ODN [guard::riser MOS ODN 36.6] 36.6
     set y [guard::gate_bar MQX QD 69.16]
-    guard::mcon 69.0 $y
+    mcon_pad 69.0 $y
     guard::vwire 69.0 $y 43.4 0.32
-    guard::via1 69.0 43.4
+    via1_pad 69.0 43.4
     guard::bus_wire QD 69.0 43.4
     guard::bus_wire OD [guard::riser MQX OD 44.0] 44.0
 
     # ------------------------------------------------------------------------
     # MQA and MQB: A A B A A with dummies, n-well of their own on QT
     # ------------------------------------------------------------------------
-    set items {QT {4 QT} QT}
-    foreach key {A A B A A} {
-        set gate [dict get {A FB B REF} $key]
-        lappend items | QT [list 4 $gate] [dict get {A VSS B QD} $key] [list 4 $gate] QT
-    }
-    lappend items | QT {4 QT} QT
-    set qp_end [guard::strip MQP p 5.24 $qp_y0 16 $items top]
-    guard::to_tap MQP QT 94.995
-    guard::dummy_ties MQP QT 113.745
-    guard::stubs MQP REF 112.5
-    guard::stubs MQP FB 113.1
-    guard::hbar [expr {$ref_x - 0.16}] [expr {$qp_end - 2.0}] 112.5
-    guard::hbar [expr {$fb_x - 0.16}] [expr {$qp_end - 2.0}] 113.1
-    guard::via1 $ref_x 112.5
-    guard::via1 $fb_x 113.1
+    set qp_end [guard::pair MQP p 5.24 $qp_y0 {A A B A A} {A VSS B QD} QT \
+        94.995 113.745 112.5 113.1 $ref_x $fb_x]
     guard::bus_bar MQP QD 98.0
     guard::bar MQP VSS 100.0 [expr {$vss_left - 0.16}]
-    guard::via1 $vss_left 100.0
+    via1_pad $vss_left 100.0
 
     tap_ring mvnsd 4.55 94.85 [expr {$qp_end + 0.69}] 113.89
     rect nwell 4.22 94.52 [expr {$qp_end + 1.02}] 114.22
     tap_ring mvpsd 3.5 93.8 [expr {$qp_end + 1.74}] 114.94
-    guard::mcon 3.645 100.0
-    guard::via1 3.645 100.0
+    mcon_pad 3.645 100.0
+    via1_pad 3.645 100.0
 
     # QT up from the tail pair onto the bottom of the well ring
-    guard::via1 $qt_x 70.0
+    via1_pad $qt_x 70.0
     guard::vwire $qt_x 70.0 94.995
-    guard::mcon $qt_x 94.995
+    mcon_pad $qt_x 94.995
 
     # ------------------------------------------------------------------------
     # MOT and MOT2: like units side by side
@@ -653,40 +618,27 @@ proc draw_guard {} {
     guard::to_tap $tails VSS 94.995
     foreach x [guard::column_x $tails VSS] {
         rect m1 [expr {$x - 0.115}] 94.4 [expr {$x + 0.115}] 95.0
-        guard::via1 $x 94.4
+        via1_pad $x 94.4
     }
     guard::hbar [lindex [guard::column_x $tails VSS] 0] $width 94.4
-    guard::via1 $vss_right 94.4
+    via1_pad $vss_right 94.4
     guard::bus_gate $tails IBN3
     guard::bar [lindex $tails 0] OT 104.0 [expr {$ot_x - 0.16}]
-    guard::via1 $ot_x 104.0
+    via1_pad $ot_x 104.0
     guard::bus_bar [lindex $tails 1] ODR 106.0
 
     # ------------------------------------------------------------------------
     # MOA and MOB: B B A B B with dummies, isolated p-well on OT
     # ------------------------------------------------------------------------
-    set items {OT {4 OT} OT}
-    foreach key {B B A B B} {
-        set gate [dict get {A FB B REF} $key]
-        lappend items | OT [list 4 $gate] [dict get {A OD B VIN} $key] [list 4 $gate] OT
-    }
-    lappend items | OT {4 OT} OT
     set np_x0 6.71
-    set np_end [guard::strip MOP n $np_x0 $np_y0 16 $items top]
-    guard::to_tap MOP OT 120.245
-    guard::dummy_ties MOP OT 139.095
-    guard::stubs MOP REF 137.8
-    guard::stubs MOP FB 138.4
-    guard::hbar [expr {$ref_x - 0.16}] [expr {$np_end - 2.0}] 137.8
-    guard::hbar [expr {$fb_x - 0.16}] [expr {$np_end - 2.0}] 138.4
-    guard::via1 $ref_x 137.8
-    guard::via1 $fb_x 138.4
+    set np_end [guard::pair MOP n $np_x0 $np_y0 {B B A B B} {A OD B VIN} OT \
+        120.245 139.095 137.8 138.4 $ref_x $fb_x]
     guard::bar MOP OT 122.0 {} [expr {$ot_x + 0.16}]
-    guard::via1 $ot_x 122.0
+    via1_pad $ot_x 122.0
     guard::vwire $ot_x 104.0 122.0
     guard::bus_bar MOP OD 125.0
     guard::bar MOP VIN 128.0 8.84 [expr {$vin_mid + 0.3}]
-    guard::via1 $vin_mid 128.0
+    via1_pad $vin_mid 128.0
 
     # p-tap ring on OT, n-well ring on VIN over the deep n-well edge, VSS
     # ring outside
@@ -708,14 +660,14 @@ proc draw_guard {} {
         [expr {$well_x2 - 0.65}] [expr {$well_y2 - 0.65}]
     tap_ring mvpsd [expr {$well_x1 - 0.42}] [expr {$well_y1 - 0.42}] \
         [expr {$well_x2 + 0.42}] $ring_top
-    guard::mcon [expr {$well_x2 - 0.795}] 128.0
-    guard::via1 [expr {$well_x2 - 0.795}] 128.0
+    mcon_pad [expr {$well_x2 - 0.795}] 128.0
+    via1_pad [expr {$well_x2 - 0.795}] 128.0
 
     # VIN pin over the left dummy gate
     set vin_x [guard::gate_x MOP 0]
-    guard::via1 $vin_x 128.0
+    via1_pad $vin_x 128.0
     guard::vwire $vin_x 128.0 $via_top 0.6
-    guard::mcon $vin_x [expr {$well_y2 - 0.795}]
+    mcon_pad $vin_x [expr {$well_y2 - 0.795}]
 
     # ------------------------------------------------------------------------
     # Output sink: MSNL over MSNK
@@ -752,15 +704,15 @@ proc draw_guard {} {
         guard::bar MSNK VSS $y
     }
     guard::hbar [expr {[lindex [guard::column_x MSNK VSS] 0] - 0.3}] $width 131.5 2.0
-    guard::via1_field [expr {$vss_right - 0.4}] 130.5 [expr {$vss_right + 0.4}] 132.5
+    via1_field [expr {$vss_right - 0.4}] 130.5 [expr {$vss_right + 0.4}] 132.5
     guard::bus_gate MSNL VSL
     guard::bus_gate MSNK ODS
 
     # p-tap under the sink, tied down to the VSS rail of the tails
     tap mvpsd 68.5 112.2 $upper_end 112.49
-    guard::mcon 95.5 112.345
+    mcon_pad 95.5 112.345
     guard::vwire 95.5 94.4 112.345
-    guard::via1 95.5 94.4
+    via1_pad 95.5 94.4
 
     # ------------------------------------------------------------------------
     # Cell ring, supply and input columns
@@ -791,15 +743,15 @@ proc draw_guard {} {
     foreach entry $pin_list {
         lassign $entry net x size
         if {$size < 1.0 || $net eq "VIN"} {
-            guard::via1 $x $via_top
+            via1_pad $x $via_top
             rect m2 [expr {$x - 0.16}] $via_top [expr {$x + 0.16}] [expr {$height - 2.0}]
         }
     }
-    guard::mcon 5.5 [expr {$ring_top - 0.145}]
-    guard::via1 5.5 [expr {$ring_top - 0.145}]
+    mcon_pad 5.5 [expr {$ring_top - 0.145}]
+    via1_pad 5.5 [expr {$ring_top - 0.145}]
     rect m2 4.5 [expr {$ring_top - 0.6}] 6.5 [expr {$height - 2.0}]
     guard::hbar 0 6.5 [expr {$ring_top - 0.4}] 0.4
-    guard::via1 $vss_left [expr {$ring_top - 0.4}]
+    via1_pad $vss_left [expr {$ring_top - 0.4}]
     rect m2 79.5 135.5 81.5 [expr {$height - 2.0}]
     rect m2 93.0 130.5 95.0 [expr {$height - 2.0}]
 
