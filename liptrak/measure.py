@@ -314,16 +314,6 @@ def settle_time(t, v, target, band, start):
     return max(0.0, exit_time - start)
 
 
-def first_entry(t, v, target, band, start):
-    """First time at or after start that v is within target +- band."""
-    t = _increasing(t)
-    error = np.abs(np.asarray(v, dtype=float) - np.broadcast_to(target, t.shape))
-    inside = (error <= band) & (t >= start)
-    if not np.any(inside):
-        raise MeasureError("never enters the band")
-    return float(t[np.argmax(inside)])
-
-
 def overshoot(t, v, target, start):
     """Largest v - target at or after start, never below 0."""
     t = _increasing(t)
