@@ -10,6 +10,7 @@ NETLIST  = build/netlist
 LAYOUT   = build/layout
 CORE_GDS = $(LAYOUT)/liptrak_error_amp.gds
 CORE_PEX = $(LAYOUT)/liptrak_error_amp.pex.spice
+MODEL_OSDI = build/model/liptrak.osdi
 CELLS    = liptrak_bias liptrak_error_amp liptrak_pass
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING = crossings/liptrak_crossings.toml
@@ -17,10 +18,15 @@ CROSSING_CORNERS = ss_cold_3v6,ff_hot_2v7,ss_low_rc,ff_high_rc
 CROSSING_BENCHES = iq dropout startup track loop ea_gain
 VIN     ?= 3.3
 MEAS    ?= meas.csv
+CARD    ?=
+DRAWS   ?= 1000
+POINTS  ?= 1u,20m
+RUN     ?= build/signoff/liptrak
 
-.PHONY: all netlist gds pex typ corners crossings check test trim-plan trim-solve layout clean
+.PHONY: all netlist gds pex model typ corners crossings check test trim-plan trim-solve layout \
+        model-card trim-yield model-sweeps cout-range cout-check plots clean
 
-all: netlist gds pex
+all: netlist gds pex model
 
 # ------------------------------------------------------------------------------
 # Netlists from the xschem cells
@@ -72,6 +78,15 @@ layout: netlist gds pex
 	$(SIGNOFF) sim signoff/liptrak.toml track --corner tt
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/liptrak.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Simulation
 # ------------------------------------------------------------------------------
 typ: netlist gds pex
@@ -93,7 +108,7 @@ corners: netlist gds pex
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist gds pex test
+check: netlist gds pex model test
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 # ------------------------------------------------------------------------------
@@ -104,6 +119,32 @@ trim-plan:
 
 trim-solve:
 	$(PYTHON) -m liptrak.trim solve --meas $(MEAS) --out build/trim/codes.csv
+
+# ------------------------------------------------------------------------------
+# Records of the model, outside CI
+# ------------------------------------------------------------------------------
+# Each record reads the card of the model bench at tt, or CARD=path. POINTS
+# lists COUT,ESR pairs for the transistor check of the capacitor range.
+model-card: netlist gds pex model
+	$(SIGNOFF) sim signoff/liptrak.toml model --corner tt
+
+trim-yield: model
+	$(PYTHON) records/trim_yield.py $(if $(CARD),--card $(CARD)) --draws $(DRAWS) \
+	    --out build/records/trim_yield
+
+model-sweeps: model
+	$(PYTHON) records/model_sweeps.py $(if $(CARD),--card $(CARD))
+
+cout-range: model
+	$(PYTHON) records/cout_range.py range $(if $(CARD),--card $(CARD))
+
+cout-check: model netlist gds pex
+	$(PYTHON) records/cout_range.py check $(if $(CARD),--card $(CARD)) \
+	    $(addprefix --point ,$(POINTS))
+
+# Datasheet curves from the run folders of a sign-off run (matplotlib)
+plots:
+	$(PYTHON) doc/plot_curves.py $(RUN) --out doc
 
 clean:
 	rm -rf build

@@ -8,6 +8,7 @@
 .param iload = 20m
 .param vref = 1.5
 .param cout = 1u
+.param esr = 20m
 
 *----------------------------------------------------------------------
 * supply and reference
@@ -37,7 +38,7 @@ Rtp0     TRIMP0    0         1k
 Xdut VIN VSS VREF VOUT FB TRIMN4 TRIMN3 TRIMN2 TRIMN1 TRIMN0
 +    TRIMP4 TRIMP3 TRIMP2 TRIMP1 TRIMP0 liptrak
 Cout     VOUT      esr       {cout}
-Resr     esr       0         20m
+Resr     esr       0         {esr}
 Iload    VOUT      0         {iload}
 
 *----------------------------------------------------------------------

@@ -4,9 +4,6 @@
 # -----------------------------------------------------------------------------
 
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,6 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from liptrak import measure, trim  # noqa: E402
+from liptrak.command import (BenchError, check_log, environment,  # noqa: E402,F401
+                             header_at, ngspice)
 
 # -----------------------------------------------------------------------------
 # Conditions
@@ -75,13 +74,6 @@ TMAX_S          = 10e-6
 TRIM_PINS = [f"trim{pair}{bit}" for pair in "np" for bit in range(4, -1, -1)]
 PROBES    = ("v(vout)", "v(vref)", "v(vin)", "v(xdut.brdy)")
 
-SPICE_FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
-                  "could not be simulated", "not available", "no such vector")
-
-
-class BenchError(Exception):
-    pass
-
 
 class UnsettledError(BenchError):
     pass
@@ -90,24 +82,6 @@ class UnsettledError(BenchError):
 # -----------------------------------------------------------------------------
 # Header
 # -----------------------------------------------------------------------------
-
-def header_at(text, temp, vdd):
-    """The run's header with its temperature and supply replaced."""
-    lines, seen_temp, seen_vdd = [], False, False
-    for line in text.splitlines():
-        if re.match(r"\s*\.temp\b", line, re.IGNORECASE):
-            line, seen_temp = f".temp {temp}", True
-        elif re.match(r"\s*\.param\b.*\bvdd\s*=", line, re.IGNORECASE):
-            line = re.sub(r"\bvdd\s*=\s*('[^']*'|\{[^}]*\}|\S+)", f"vdd={vdd}", line,
-                          flags=re.IGNORECASE)
-            seen_vdd = True
-        lines.append(line)
-    if not seen_temp:
-        lines.append(f".temp {temp}")
-    if not seen_vdd:
-        lines.append(f".param vdd={vdd}")
-    return "\n".join(lines) + "\n"
-
 
 # -----------------------------------------------------------------------------
 # Schedules
@@ -359,18 +333,9 @@ def simulate(setup, name, temp, vdd, segments, held=False):
     folder = setup["dir"]
     header = folder / f"{name}_header.spice"
     header.write_text(header_at(setup["header_text"], temp, vdd))
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck(name, header, setup["netlist"], setup["circuit"], segments))
-    log_path = folder / f"{name}.log"
     data_path = folder / data_file(name)
     data_path.unlink(missing_ok=True)
-
-    result = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)],
-                            cwd=folder, capture_output=True, text=True)
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    check_log(name, log)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
+    ngspice(folder, name, deck(name, header, setup["netlist"], setup["circuit"], segments))
     return sample(name, read_run(name, data_path), segments, held)
 
 
@@ -379,15 +344,6 @@ def read_run(name, path):
         return measure.read_table(str(path), ["time"] + list(PROBES))
     except measure.MeasureError as error:
         raise BenchError(f"{name}: {error}") from None
-
-
-def check_log(name, log):
-    if not re.search(r"^@@end\s*$", log, flags=re.MULTILINE):
-        raise BenchError(f"{name}: the log ends before the transient finished")
-    for line in log.splitlines():
-        for failure in SPICE_FAILURES:
-            if failure in line:
-                raise BenchError(f"{name}: ngspice reports '{line.strip()}'")
 
 
 def describe(point):
@@ -497,31 +453,6 @@ def centre_offset(points, pair):
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
-
-def environment():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                 "SIGNOFF_TEMP", "SIGNOFF_VDD") if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    root = Path(os.environ.get("ROOT") or os.getcwd()).resolve()
-    setup = {"dir": Path(os.environ["SIGNOFF_DIR"]).resolve(),
-             "netlist": Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-             "circuit": root / "ip" / "liptrak.spice"}
-    for key in ("netlist", "circuit"):
-        if not setup[key].is_file():
-            raise BenchError(f"{setup[key]} does not exist")
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    if not header.is_file():
-        raise BenchError(f"SIGNOFF_HEADER {header} does not exist")
-    setup["header_text"] = header.read_text()
-    try:
-        setup["temp"] = float(os.environ["SIGNOFF_TEMP"])
-        setup["vdd"] = float(os.environ["SIGNOFF_VDD"])
-    except ValueError:
-        raise BenchError("SIGNOFF_TEMP or SIGNOFF_VDD is not a number") from None
-    setup["dir"].mkdir(parents=True, exist_ok=True)
-    return setup
-
 
 def report(name, value):
     print(f"{name} = {value}")
