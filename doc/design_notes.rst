@@ -560,12 +560,86 @@ ea_gain's figures by under 0.001 dB, and the runs are 30 % to 45 % shorter.
 A longer largest time step in the trim bench (25 us instead of 10 us) was
 tried and rejected: it moved a held tracking error by 0.96 mV.
 
-5. Margins
+5. Model
+========
+
+The Verilog-A model (``model/liptrak.va``) is fitted by the model bench at
+each corner from runs of the blocks: the pass device alone, the Miller
+capacitor's MIM devices alone, and the error amplifier at the regulating
+point of the regulator at four common modes. The failures met on the way
+are noted below. Figures are from ``signoff sim signoff/liptrak.toml model``
+at tt, ss_cold and ff_hot on the extracted core, bias and pass device
+schematic.
+
+5.1 Operating point of every analysis
+-------------------------------------
+
+The first bench held VOUT at AC ground with a 1 MF capacitor altered in
+after the operating point, to measure the amplifier open loop. Every ac
+analysis repeats the operating point, and with optran set that point comes
+from a transient, in which the capacitor held VOUT near 0 V, so the
+amplifier sat at a rail and its gain read as zero. Measured inside the
+closed loop instead, FB moved only 1e-5 of the drain, and an unmodelled
+coupling from the drain swamped the fit. The bench now writes every node
+voltage of the transient's point as a ``.nodeset`` and runs a second deck
+without optran, in which Newton finds the same point in a few steps at
+every analysis, so the holding capacitor can be altered in. The point must
+still regulate, or the run fails.
+
+5.2 Supply paths
+----------------
+
+With the supply fitted through VIN-referred conductances alone the supply
+runs missed by 1.15 in log units (rms, tt) and pushed the core's parameters to
+their bounds. The NMOS bias lines move with VIN (IBN3 by 2.8e-3 at 10 kHz and
+3.5e-2 at 100 kHz at tt) and MK2 turns that into a current at GATE, which
+sets the rejection above 30 kHz. The model has a node BN for these lines,
+fitted to IBN3's own response, that injects into X2 and pulls on the sink.
+The core is fitted first to the FB runs (rms 0.05) and the supply paths
+then to the supply runs (rms 0.21 to 0.31). At the handover the current
+switch's gate lags VIN and moves the tail, a path that the model does not
+carry, so the supply fit leaves that common mode out.
+
+5.3 Knee of the pass device
+---------------------------
+
+A constant channel-length term fitted at Vsd = 1.8 V left the model's
+output conductance 44 % low at the 0.35 V of the top of the range, and
+its PSRR at 10 kHz 4.5 dB high there. The law is now EKV with a reverse
+current whose drain slope is fitted, times (1 + Vsd/vclm)^kclm, both from
+Id(Vsd) at the 20 mA gate voltage. The conductance now agrees within 10 %
+from 0.17 V to 1.8 V, and the model's PSRR at 10 kHz within 1.5 dB of the
+transistors' at every common mode and corner.
+
+5.4 Temperature of the model's decks
+------------------------------------
+
+The model's own decks ran at ngspice's default of 27 C, so at ss_cold and
+ff_hot its thermal voltage was wrong and the crossover missed by 26 % and
+39 %. The deck now takes the corner's temperature, and the crossover
+agrees within 7.3 % at every corner.
+
+5.5 Fault for the model's rows
+------------------------------
+
+The specification's PSRR at 10 kHz keeps about 8 dB of margin, and the
+rejection there is A_mb times the pass device's gm*ro, so slips in the
+blocks that stay schematic move it little: the IBN3 source's cascode gate
+on the mirror's gate moved nothing, the pass device at the kit's shortest
+length took 3 dB, and a tail current cut by four or ten left the regulator
+unstarted after the transient, which is a crash and no catch. A met4 strap
+of minimum width took the top of the range to 32 dB at ff_hot but left
+ss_cold without a regulating point. The fault is therefore aimed at the
+model's phase margin: the estimated load on GATE typed in nF puts a pole
+near the crossover, and the model's margin falls to 29 to 40 deg against the
+transistors' 31 to 38 deg (tt and ss_cold).
+
+6. Margins
 ==========
 
 Every binding row of the specification is met with the extracted core in
-the regulator in the CI run that the README names; the model's row waits for
-the model, and the project's startup_overshoot row is missed (section 2.7).
+the regulator in the CI run that the README names, and the project's
+startup_overshoot row is missed (section 2.7).
 The thinnest margins are the gain spread (5.23 dB against 6 dB at ff_hot,
 20 mA), which rose with the shorter MS2 of 2.2, and the phase margin with
 1.5 uF at 0.1 mA and 125 C (49.4 deg against 45 deg). The start-up, once

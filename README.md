@@ -30,6 +30,16 @@ regulator. The bias and the pass device stay schematic. The core measures
 573.2 µm by 332.3 µm (0.191 mm²). liptrak has no logic: the trim codes are pins,
 so no logic bench, gate-level run or OpenROAD flow is part of it.
 
+A Verilog-A model of the macro (`model/liptrak.va`, compiled by OpenVAF) has
+the macro's pins and carries both input pairs with their gm shares over the
+common mode, each pair's offset with its 5-bit DAC, the two stages with Rz
+and Cc, the supply paths, the pass device and the output capacitor. The
+model bench fits its parameters at each corner from runs of the blocks and
+compares its loop with the transistors'. The records too long for CI (trim
+yield over 1000 mismatch draws, loop gain, PSRR and output impedance over
+load, the output capacitor's range) run on the model and are kept in
+`doc/records.rst`. The datasheet is `doc/datasheet.rst`.
+
 ## 1 Block diagram
 
 The blocks and the nets between them are shown below.
@@ -117,8 +127,8 @@ The macro's pins are listed below.
 
 ## 4 Set-up
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, Python 3 with
-numpy, scipy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`,
+The project needs ngspice, xschem, Magic, netgen, KLayout, OpenVAF, Python 3
+with numpy, scipy and pytest (matplotlib for the datasheet's curves), the sky130A kit under `$PDK_ROOT`, and `signoff`,
 the sign-off tool of this machine, which judges every row of the
 specification against the locked limits in `signoff/liptrak.limits.toml`.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -137,6 +147,13 @@ The targets are listed below.
 | `make check` | The test command of CI (`.ci/run`): netlists, GDS, reduced extraction, pytest, and `signoff run` on each configuration in `signoff/` |
 | `make trim-plan VIN=3.3` | The tester sequence, into `build/trim/plan.csv` |
 | `make trim-solve MEAS=meas.csv` | Both trim codes from the tester's measurements, into `build/trim/codes.csv` |
+| `make model` | Compiles `model/liptrak.va` into `build/model/liptrak.osdi` |
+| `make model-card` | The model bench at tt, which writes the fitted card into `build/signoff/liptrak.sim.model/spec/model/tt/` |
+| `make trim-yield` | Trim yield of the model over `DRAWS` mismatch draws (default 1000) through the product's solver |
+| `make model-sweeps` | Loop gain, PSRR and output impedance of the model from 10 Hz to 10 MHz over load |
+| `make cout-range` | Output capacitance and ESR over which the model keeps 45 deg and 6 dB |
+| `make cout-check POINTS="1u,20m"` | The transistors' loop at those capacitor points, beside the model's |
+| `make plots RUN=build/signoff/liptrak` | The datasheet's curves from a sign-off run's folders (needs matplotlib) |
 
 `make gds` builds `build/layout/liptrak_error_amp.gds`, and `make pex`
 writes the netlist that every bench simulates: Magic's flat extraction with
@@ -155,8 +172,10 @@ The sources are arranged as below.
 | `layout/`               | Magic Tcl script of the drawn core, one file per part, and the extraction reducer |
 | `benches/`              | ngspice testbenches and their measurement scripts          |
 | `benches/blocks/`       | Block testbenches run by hand                              |
-| `liptrak/`              | Trim procedure and measurement code                        |
+| `liptrak/`              | Trim procedure, measurement code and the model's fits      |
+| `model/`                | Verilog-A model of the macro                                |
+| `records/`              | Records of the model, run by make outside CI               |
 | `tests/`                | pytest tests, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `signoff/`              | Sign-off configurations, locked limits and open items      |
 | `crossings/`            | Configuration of the crossing corners                      |
-| `doc/`                  | Design review, design notes, layout plot and its script    |
+| `doc/`                  | Datasheet, records, design review, design notes, plots and their scripts |
