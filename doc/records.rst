@@ -81,12 +81,12 @@ tracks within ±2 mV.
      - VIN 2.7 V, 0.1 mA, VREF 2.35 V
      - VIN 2.7 V, 0.1 mA, VREF 2.35 V
 
-Every rejection at the estimated sigmas is a bit weight, mostly bit 0,
-outside the ±30 % window. With 50 µV of tester repeatability the
+Every weight rejection, at both scales, is of bit 0, read from each
+rejected draw's reason. With 50 µV of tester repeatability the
 least-squares weight of bit 0 has a sigma of about 11 % of its 0.39 mV,
 three times its unit mismatch, so the tester's repeatability, not the DAC,
-sets this loss. A repeatability of 20 µV or a repeated bit-0 step would
-recover most of it; the procedure is unchanged here.
+sets this loss. A tester with better repeatability, or a plan that repeats
+the bit-0 steps, was not run.
 
 2. Loop gain, PSRR and output impedance over load
 =================================================
