@@ -103,7 +103,7 @@ centre of each DAC.
 3. Electrical characteristics
 =============================
 
-Every figure in this section comes from the CI run of commit 902dc13
+Every figure in this section comes from the CI run of commit 78ab665
 (``make check`` on a fresh clone, signoff 1.6c). In that run the regulator
 held the drawn core's extracted netlist in place of the error amplifier,
 the bias and the pass device were their xschem schematics with junction
@@ -245,15 +245,26 @@ codes are held at 16 and the output carries 1 µF with 20 mΩ ESR.
      - 8.506 mV
      - tt, −40 °C, 1 µs ramp
    * - Model unity-gain crossover
-     - model against the transistors, 20 mA, tt
+     - model against the transistors, 20 mA, VREF 0.4 V, 1.5 V and
+       VIN − 0.35 V, tt
      - ≤ 20 %
-     - not measured
-     - the model is not built
+     - 7.226 %
+     - tt (5.5 % and 7.2 % at ss_cold and ff_hot, not judged)
+   * - Phase margin from the model
+     - model fitted at each corner, 20 mA, the three VREF values
+     - ≥ 45°
+     - 77.78°
+     - ss_cold
+   * - PSRR at 10 kHz from the model
+     - as above
+     - ≥ 40 dB
+     - 47.28 dB
+     - ff_hot
    * - PSRR at 100 kHz from the model, stretch goal
-     - 20 mA
+     - as above
      - ≥ 25 dB
-     - not measured
-     - the model is not built
+     - 42.04 dB
+     - ss_cold
 
 The start-up overshoot misses its 60 mV budget only at ff_hot, −40 °C with
 VREF = VIN − 0.35 V. There the comparators act about 1 µs after VOUT passes
@@ -264,7 +275,7 @@ Every other start-up case stays within 59.4 mV.
 =================
 
 Each curve below was drawn by ``doc/plot_curves.py`` from the run folders
-of the CI run of commit 902dc13 named in section 3. Every curve therefore
+of the CI run of commit 78ab665 named in section 3. Every curve therefore
 comes from the regulator with the drawn core's extracted netlist, while
 the bias and the pass device are schematics. Except for the tracking
 error, every curve is taken with both trim codes at 16.
@@ -276,14 +287,14 @@ error, every curve is taken with both trim codes at 16.
    trim bench at tt, ss_cold and ff_hot, 8 mismatch samples each, at −40 °C
    and 125 °C. Each point shows the worse end of its carried light-load
    tail, as the tracking row judges it, and the dashed lines mark the
-   ±4 mV limit. CI run of commit 902dc13, extracted core in the regulator.
+   ±4 mV limit. CI run of commit 78ab665, extracted core in the regulator.
 
 .. figure:: curve_loop_gain.png
    :width: 640px
 
    Figure 2. Loop gain magnitude and phase at 0.1 mA and 20 mA, tt,
    125 °C, VREF 1.5 V (loop bench). The dots mark the crossover and the
-   phase margin read there. CI run of commit 902dc13, extracted core in
+   phase margin read there. CI run of commit 78ab665, extracted core in
    the regulator.
 
 .. figure:: curve_psrr.png
@@ -292,14 +303,14 @@ error, every curve is taken with both trim codes at 16.
    Figure 3. Supply rejection at 20 mA for the worst case at tt and the
    worst case at the worst corner, ff_hot, both at 125 °C and
    VREF = VIN − 0.35 V (psrr bench). The triangle marks the 40 dB limit at
-   10 kHz. CI run of commit 902dc13, extracted core in the regulator.
+   10 kHz. CI run of commit 78ab665, extracted core in the regulator.
 
 .. figure:: curve_load_step.png
    :width: 640px
 
    Figure 4. Output deviation for a load step from 0.1 mA to 20 mA and
    back with 1 µs edges, tt, VREF 0.4 V and VIN − 0.35 V (load_step bench).
-   The dashed lines mark the ±60 mV limit. CI run of commit 902dc13,
+   The dashed lines mark the ±60 mV limit. CI run of commit 78ab665,
    extracted core in the regulator.
 
 .. figure:: curve_startup.png
@@ -307,7 +318,7 @@ error, every curve is taken with both trim codes at 16.
 
    Figure 5. VIN and VOUT for VIN ramps of 1 µs and 1 ms to 3.3 V, tt,
    125 °C, VREF 1.0 V, 0.1 mA load (startup bench, nominal case). CI run of
-   commit 902dc13, extracted core in the regulator.
+   commit 78ab665, extracted core in the regulator.
 
 5. Trim procedure
 =================
@@ -467,6 +478,16 @@ Every file is a CSV file with a header row. The columns are listed below.
      - V
      - measured VOUT − VREF, in the measurement file only
 
+5.5 Yield
+---------
+
+The procedure was run on the model over 1000 mismatch draws of the pairs'
+offsets and the DAC weights, with 50 µV rms of tester repeatability
+(``make trim-yield``, records section 1). 97.2 % of the parts were accepted
+and every accepted part tracked within ±2 mV; the 2.8 % rejected had a
+bit-0 weight outside ±30 %, which the tester's repeatability sets. At twice
+the estimated sigmas 89.2 % were accepted.
+
 6. Output capacitor
 ===================
 
@@ -476,34 +497,161 @@ gain margins are also held at 0.7 µF and 1.5 µF. Their worst values are
 49.38° and 10.33 dB (section 3).
 
 The range of output capacitance and ESR over which the loop keeps at least
-45° of phase margin and 6 dB of gain margin is given below.
+45° of phase margin and 6 dB of gain margin, at every load from 0.1 mA to
+20 mA and VREF of 0.4 V, 1.5 V and VIN − 0.35 V, was found by a sweep of
+the model (``make cout-range``, tt, records section 3) and its edges checked
+on the transistors (``make cout-check``). It is given below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 25 25 50
 
-   * - Capacitance
-     - ESR
-     - Worst phase margin
-     - Worst gain margin
-     - Worst case
-   * - to be filled from the range record
-     -
-     -
-     -
-     -
+   * - ESR
+     - Capacitance
+     - Limit missed outside the range
+   * - 1 mΩ to 470 mΩ
+     - 0.47 µF to 2.2 µF
+     - below, the phase and gain margins at 20 mA; above, the phase margin
+       at 0.1 mA
+   * - 1 Ω
+     - none
+     - phase margin
+
+At the edges the transistors keep 54.7° and 7.14 dB (0.47 µF, 20 mΩ),
+50.3° (2.2 µF, 20 mΩ) and 50.8° and 9.11 dB (2.2 µF, 470 mΩ), from the loop
+bench at tt with the extracted core. The range was swept at tt only; at
+the corners the margins with 0.7 µF and 1.5 µF are held by the rows of
+section 3.
 
 7. Behavioural model
 ====================
 
 ``model/liptrak.va`` is a Verilog-A model of the macro (module liptrak),
 compiled by ``make model`` with OpenVAF. Its pins are the macro's, in the
-same order, and it holds the output capacitor and its ESR inside, so a
-deck that uses it adds no capacitor at VOUT. It models both input pairs
-with their gm shares over the common mode, each pair's offset with its
-5-bit trim DAC, the two amplifier stages with Rz and Cc, the pass device
-and the output strap. Its parameters are fitted by the model bench from
-block simulations at the run's corner and written as a model card.
+same order, and it holds the output capacitor and its ESR inside
+(parameters cout and esr), so a deck that uses it adds no capacitor at
+VOUT. A trim pin reads as set above VIN/2.
+
+The model's equations follow the circuit. The tail's share in the n pair
+is a logistic function of FB's common mode, centred at vsw with width
+vwidth, and each pair's gm is its full-tail gm times its share. Each pair's
+offset is its offset at the centre code plus 0.39 mV times 16 less the sum
+of its set bits' weights, and the two are weighted by the pairs' gm. The
+first stage drives X2 through a tanh limited by its tail. X2 has
+conductance and capacitance to VIN and to VSS, and drives GATE through Rz
+and Cc and through the PMOS second stage against its sink. A node for the
+NMOS bias lines follows VIN and injects into X2 and the sink. The pass
+device is an EKV law with its own drain slope and a saturation term, with
+its gate capacitances, and the met4 strap joins its drain to VOUT.
+
+The model bench (``benches/model_bench.py``) fits every parameter at the
+corner of the run: the pass device from its own Id(Vsg) and Id(Vsd)
+sweeps and capacitances, Cc from the MIM devices of the core's netlist,
+and the amplifier from its pin voltages at four common modes in the
+regulator, with VOUT held by a 1 MF capacitor. It then runs the model in
+the transistors' loop and supply benches at 20 mA and VREF 0.4 V, 1.5 V
+and VIN − 0.35 V. The comparison is given below.
+
+The loop and the supply rejection of the model and of the transistors at
+20 mA are given below (model bench, CI run of commit 78ab665; the
+transistors' figures come from the regulator with the extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 13 13 13 13 13 13
+
+   * - Corner
+     - VREF
+     - Crossover, transistors
+     - Crossover, model
+     - Phase margin, transistors
+     - Phase margin, model
+     - PSRR 10 kHz, transistors
+     - PSRR 10 kHz, model
+   * - tt
+     - 0.40 V
+     - 408 kHz
+     - 403 kHz
+     - 74.6°
+     - 79.2°
+     - 60.4 dB
+     - 61.0 dB
+   * - tt
+     - 1.50 V
+     - 361 kHz
+     - 388 kHz
+     - 76.0°
+     - 79.6°
+     - 57.6 dB
+     - 57.9 dB
+   * - tt
+     - 2.95 V
+     - 320 kHz
+     - 302 kHz
+     - 76.1°
+     - 82.0°
+     - 48.7 dB
+     - 48.4 dB
+   * - ss_cold
+     - 0.40 V
+     - 414 kHz
+     - 437 kHz
+     - 74.1°
+     - 77.8°
+     - 59.2 dB
+     - 59.8 dB
+   * - ss_cold
+     - 1.50 V
+     - 350 kHz
+     - 351 kHz
+     - 74.2°
+     - 80.4°
+     - 56.4 dB
+     - 54.5 dB
+   * - ss_cold
+     - 2.35 V
+     - 338 kHz
+     - 324 kHz
+     - 74.8°
+     - 81.2°
+     - 49.2 dB
+     - 48.7 dB
+   * - ff_hot
+     - 0.40 V
+     - 350 kHz
+     - 343 kHz
+     - 76.3°
+     - 80.7°
+     - 60.2 dB
+     - 61.2 dB
+   * - ff_hot
+     - 1.50 V
+     - 322 kHz
+     - 334 kHz
+     - 77.2°
+     - 80.9°
+     - 58.0 dB
+     - 58.3 dB
+   * - ff_hot
+     - 3.25 V
+     - 279 kHz
+     - 259 kHz
+     - 78.0°
+     - 83.0°
+     - 47.4 dB
+     - 47.3 dB
+
+The crossover agrees within 7.3 % (the specification allows 20 % at tt),
+the PSRR at 10 kHz within 1.9 dB, and the model's phase margin reads
+3.6° to 6.4° higher than the transistors'. Before trim, the offsets at the
+centre code are −0.39 mV to −0.11 mV (n pair) and −0.18 mV to −0.03 mV
+(p pair) on the nominal devices.
+
+The model does not carry the clamps, the comparators or the sink, nor the
+current switch's supply path at the handover, and its second stage and
+pass device are fitted around the operating point at 20 mA. It is meant
+for loop, supply and trim studies in regulation, not for start-up or
+dropout.
 
 8. Layout
 =========

@@ -648,6 +648,8 @@ error after trim reaches 1.72 mV, inside the 2 mV stretch goal.
 
 CI's time is the other thin margin. With the comparators of section 2.7 the
 extracted netlist holds 331 transistors and 1083 capacitors, and the benches
-ran about twice as long as before: ``make check`` took 1581 s and the whole
-of ``.ci/run`` 26 minutes on 8 cores, with ea_gain's longest single run at
-820 s and trim at 3463 CPU-s in all.
+ran about twice as long as before. With the model bench added (three runs,
+237 CPU-s in all) ``make check`` took 1494 s and the whole of ``.ci/run``
+25 minutes on 8 cores (commit 78ab665), with ea_gain's longest single run at
+705 s and trim at 3112 CPU-s in all. The model agrees with the transistors'
+crossover within 7.3 % against the specification's 20 %.

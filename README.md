@@ -61,16 +61,17 @@ The blocks and the nets between them are shown below.
 ## 2 Results
 
 The table below gives every row as judged by `.ci/run` on a fresh clone of
-commit 902dc13 with an empty HOME (`make check`, signoff 1.6c, tt, ss_cold
+commit 78ab665 with an empty HOME (`make check`, signoff 1.6c, tt, ss_cold
 and ff_hot, eight mismatch samples for the tracking and ground-current
-rows; 1581 s for `make check` and 26 min for the whole of `.ci/run` on 8
-cores). Every figure comes from the whole
-regulator with the drawn core's extracted netlist (`make pex`) in place of
-the error amplifier, while the bias and the pass device are their xschem
-schematics with junction areas and the top level holds its estimated wire
-loads. signoff prints such a row as met "on the schematic", because two of
-its blocks are schematic. The worst value over all runs of a row is given,
-with the run that made it.
+rows; 1494 s for `make check` and 25 minutes for the whole of `.ci/run` on
+8 cores). Every transistor figure comes from the whole regulator with the
+drawn core's extracted netlist (`make pex`) in place of the error
+amplifier, while the bias and the pass device are their xschem schematics
+with junction areas and the top level holds its estimated wire loads.
+signoff prints such a row as met "on the schematic", because two of its
+blocks are schematic. The model's figures come from the Verilog-A model as
+the model bench fitted it at each corner from those blocks. The worst value
+over all runs of a row is given, with the run that made it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -84,9 +85,9 @@ with the run that made it.
 | Whole regulator in transient, centre trim code, typical | at most 4 mV | 0.364 mV | tt | met, extracted core |
 | Whole regulator in transient, centre trim code | at most 10 mV | 0.418 mV | ff_hot | met, extracted core |
 | Start-up from a VIN ramp until the output stays within 10 mV of Vref | at most 1000 us | 387.5 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
-| Model unity-gain crossover at 20 mA against the transistors | at most 20 % | not measured | - | open, the model is not built |
+| Model unity-gain crossover at 20 mA against the transistors | at most 20 % | 7.226 % | tt | met, model against extracted core |
 | Tracking error after trim, tight goal (stretch) | at most 2 mV | 1.725 mV | ff_hot temp=125 sample 6 | met, extracted core |
-| PSRR at 100 kHz, 20 mA, from the model (stretch) | at least 25 dB | not measured | - | open, the model is not built |
+| PSRR at 100 kHz, 20 mA, from the model (stretch) | at least 25 dB | 42.04 dB | ss_cold | met, model |
 
 The project's own rows are listed below, from the same run.
 
@@ -96,20 +97,24 @@ The project's own rows are listed below, from the same run.
 | Phase margin with 0.7 uF and 1.5 uF at the output | at least 45 deg | 49.38 deg | ff_hot cout=1.5u iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
 | Gain margin with 0.7 uF and 1.5 uF at the output | at least 6 dB | 10.33 dB | ss_cold cout=0.7u iload=0.02 temp=-40 vref=0.4 | met, extracted core |
 | Ground current at 0.1 mA load, mismatch samples | at most 150 uA | 96.39 uA | tt iload=0.0001 vref=vdd-0.35 sample 4 | met, extracted core |
-| Overshoot above Vref during start-up, every case of the bench | at most 60 mV | 68.61 mV | ff_hot temp=-40 tramp=0.001 | missed, extracted core, in `signoff/pending` |
+| Overshoot above Vref during start-up, every case of the bench | at most 60 mV | 68.61 mV | ff_hot temp=-40 tramp=0.001 | missed, extracted core, out of reach after three attempts, in `signoff/pending` |
 | Dip below Vref after the output first reaches it at start-up | at most 10 mV | 8.506 mV | tt temp=-40 tramp=1e-06 | met, extracted core |
+| Phase margin at 20 mA from the model fitted at the run's corner | at least 45 deg | 77.78 deg | ss_cold | met, model |
+| PSRR at 10 kHz, 20 mA, from the model fitted at the run's corner | at least 40 dB | 47.28 dB | ff_hot | met, model |
 | Drawn error amplifier's DC gain from FB to GATE (`liptrak_core.toml`) | at least 80 dB | 84.26 dB | ff_hot iload=0.0001 vref=vdd-0.35 | met, held open by signoff |
 
 `signoff/liptrak_core.toml` passes DRC (the kit's KLayout deck and Magic's
-full rules), LVS and extraction on the drawn core, and both planted faults
-(the pass device drawn one finger wide, caught by the dropout row, and a
-DAC unit wired to the wrong code bit, caught by LVS) were caught in that
-run. Both configurations end in SIGNOFF OPEN, which is not a sign-off: the
-model's rows wait for the Verilog-A model, signoff holds the core's own
-gain row open while the bias and the pass device around it stay schematic,
-and the start-up overshoot misses its 60 mV budget at ff_hot, -40 C with
-VREF = VIN - 0.35 V (design notes, section 2.7).
-Each open item stands in `signoff/pending`.
+full rules), LVS and extraction on the drawn core. The four planted faults
+were caught in that run: the pass device drawn one finger wide (dropout
+row), the estimated wire load on GATE typed in nF (the model's phase
+margin row, through the model fitted from the faulty top level), a sign
+slip in the trim solver (its pytest tests) and a DAC unit wired to the
+wrong code bit (LVS). Both configurations end in SIGNOFF OPEN, which is not
+a sign-off: signoff holds the core's own gain row open while the bias and
+the pass device around it stay schematic, and the start-up overshoot misses
+its 60 mV budget at ff_hot, -40 C with VREF = VIN - 0.35 V (design notes,
+section 2.7), after three recorded attempts. Each open item stands in
+`signoff/pending`.
 
 ## 3 Pins
 
