@@ -4,6 +4,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+import os
 import sys
 import time
 from pathlib import Path
@@ -548,8 +549,8 @@ def run(setup):
         "gmn": gmn, "gmp": gmp, "vsw": vsw, "vwidth": width,
         "nslope": width / model_fit.thermal_voltage(temp),
         "vosn": ops[2]["vout"] - ops[2]["vref"], "vosp": ops[0]["vout"] - ops[0]["vref"],
-        "lsb": trim.LSB_V, "vin0": vdd, "cc": cc, "gbn": model_fit.BIAS_CONDUCTANCE, "vsg2": mid["vin"] - mid["x2"],
-        "i2": SECOND_STAGE_A, "vsgp0": mid["vin"] - mid["gate"],
+        "lsb": trim.LSB_V, "vin0": vdd, "cc": cc, "gbn": model_fit.BIAS_CONDUCTANCE,
+        "vsg2": mid["vin"] - mid["x2"], "i2": SECOND_STAGE_A, "vsgp0": mid["vin"] - mid["gate"],
         "cgs": cgs, "cgd": cgd,
         "rstrap": (mid["drain"] - mid["vout"]) / LOAD_A,
         "cout": COUT_F, "esr": ESR_OHM})
@@ -569,7 +570,8 @@ def run(setup):
     worst_error, worst_10k, worst_100k, worst_margin = 0.0, math.inf, math.inf, math.inf
     for index, cm in enumerate(cms):
         model_op = measure.read_values(str(folder / f"model_op_{index}.txt"), ["vout", "vref"])
-        if abs(model_op["vout"] - model_op["vref"] - ops[index]["vout"] + ops[index]["vref"]) > 1e-3:
+        model_error = model_op["vout"] - model_op["vref"]
+        if abs(model_error - (ops[index]["vout"] - ops[index]["vref"])) > 1e-3:
             raise BenchError(f"model VOUT at {cm:.3f} V misses the transistors' by over 1 mV")
         transistor_hz, transistor_pm = loop_crossover(points[index] / "loop.txt")
         model_hz, model_pm = loop_crossover(folder / f"model_loop_{index}.txt")
@@ -598,7 +600,7 @@ def main():
     status = 0
     try:
         setup = environment()
-        setup["corner"] = Path(setup["dir"]).name
+        setup["corner"] = os.environ.get("SIGNOFF_CORNER") or Path(setup["dir"]).name
         run(setup)
     except (BenchError, measure.MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)

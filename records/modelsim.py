@@ -8,7 +8,8 @@ from pathlib import Path
 
 ROOT       = Path(__file__).resolve().parents[1]
 OSDI       = ROOT / "build" / "model" / "liptrak.osdi"
-DEFAULT_CARD = ROOT / "build" / "signoff" / "liptrak.sim.model" / "spec" / "model" / "tt" / "model_card.spice"
+DEFAULT_CARD = (ROOT / "build" / "signoff" / "liptrak.sim.model" / "spec" / "model" / "tt"
+                / "model_card.spice")
 MODEL_NAME = "liptrak_fit"
 TRIM_PINS  = [f"TRIM{pair}{bit}" for pair in "NP" for bit in range(4, -1, -1)]
 FAILURES   = ("Error", "error:", "Timestep too small", "simulation(s) aborted",

@@ -237,7 +237,8 @@ def test_verilog_a_matches_fit_equations(tmp_path):
     params = {name: 0.0 for name in model_fit.CARD_ORDER}
     params.update(model_fit.amp_card(KNOWN))
     params.update({"gmn": GM1[0], "gmp": GM1[0], "vsw": 1.9, "vwidth": 0.05, "nslope": 2.0,
-                   "lsb": 0.39e-3, "vin0": 3.3, "cc": CC, "vsg2": 1.16, "i2": 6e-5, "gbn": 1e-6, "kbn": 1e-4, "cbv": 5e-14, "cbn": 4.5e-13,
+                   "lsb": 0.39e-3, "vin0": 3.3, "cc": CC, "vsg2": 1.16, "i2": 6e-5,
+                   "gbn": 1e-6, "kbn": 1e-4, "cbv": 5e-14, "cbn": 4.5e-13,
                    "ispec": 1.2e-3, "vtp": 0.95, "np": 1.6, "nd": 1.2, "kclm": 0.4,
                    "vclm": 0.7,
                    "cgs": CGS, "cgd": CGD, "rstrap": 0.14, "cout": 1e-6, "esr": 0.02})
@@ -288,6 +289,7 @@ def test_verilog_a_matches_fit_equations(tmp_path):
         expected_x2, expected_gate = model_fit.amp_response(KNOWN | {"gm1": GM1[0]},
                                                             run, CC, CGS, CGD)
         if excitation == "vin":
-            x2, gate, expected_x2, expected_gate = vin - x2, vin - gate, vin - expected_x2, vin - expected_gate
+            x2, gate = vin - x2, vin - gate
+            expected_x2, expected_gate = vin - expected_x2, vin - expected_gate
         assert np.abs(x2 / expected_x2 - 1).max() < 0.02, excitation
         assert np.abs(gate / expected_gate - 1).max() < 0.02, excitation
