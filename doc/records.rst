@@ -9,8 +9,10 @@ comes from the model, except where a table says that it comes from the
 transistors. Each record is a make target, and its raw output stays under
 ``build/records``.
 
-The runs below used the card that ``make model-card`` wrote at commit
-b5a7cbd (sha256 of the card 0c67cfdba1cd), and the scripts of that commit.
+The runs below used the card that the model bench wrote at tt
+(``signoff sim signoff/liptrak.toml model --corner tt``, which ``make
+model-card`` runs) from the sources of commit b5a7cbd (sha256 of the card
+0c67cfdba1cd), and the record scripts of that commit.
 
 1. Trim yield
 =============

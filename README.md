@@ -97,7 +97,7 @@ The project's own rows are listed below, from the same run.
 | Phase margin with 0.7 uF and 1.5 uF at the output | at least 45 deg | 49.38 deg | ff_hot cout=1.5u iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
 | Gain margin with 0.7 uF and 1.5 uF at the output | at least 6 dB | 10.33 dB | ss_cold cout=0.7u iload=0.02 temp=-40 vref=0.4 | met, extracted core |
 | Ground current at 0.1 mA load, mismatch samples | at most 150 uA | 96.39 uA | tt iload=0.0001 vref=vdd-0.35 sample 4 | met, extracted core |
-| Overshoot above Vref during start-up, every case of the bench | at most 60 mV | 68.61 mV | ff_hot temp=-40 tramp=0.001 | missed, extracted core, out of reach after three attempts, in `signoff/pending` |
+| Overshoot above Vref during start-up, every case of the bench | at most 60 mV | 68.61 mV | ff_hot temp=-40 tramp=0.001 | missed, extracted core, after three recorded attempts, in `signoff/pending` |
 | Dip below Vref after the output first reaches it at start-up | at most 10 mV | 8.506 mV | tt temp=-40 tramp=1e-06 | met, extracted core |
 | Phase margin at 20 mA from the model fitted at the run's corner | at least 45 deg | 77.78 deg | ss_cold | met, model |
 | PSRR at 10 kHz, 20 mA, from the model fitted at the run's corner | at least 40 dB | 47.28 dB | ff_hot | met, model |
