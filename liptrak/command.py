@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 SPICE_FAILURES = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
-                  "could not be simulated", "not available", "no such vector")
+                  "could not be simulated", "not available", "no such vector", "No matching")
 END_MARK = "@@end"
 
 
@@ -72,7 +72,7 @@ def check_log(name, log):
 
 def ngspice(folder, name, deck):
     """Write NAME.sp into FOLDER and run it; the deck echoes END_MARK last."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     log_path = folder / f"{name}.log"

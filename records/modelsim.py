@@ -2,8 +2,7 @@
 # modelsim.py   ngspice runs of the Verilog-A model
 # ==============================================================================
 
-import re
-import subprocess
+import sys
 from pathlib import Path
 
 ROOT       = Path(__file__).resolve().parents[1]
@@ -12,11 +11,14 @@ DEFAULT_CARD = (ROOT / "build" / "signoff" / "liptrak.sim.model" / "spec" / "mod
                 / "model_card.spice")
 MODEL_NAME = "liptrak_fit"
 TRIM_PINS  = [f"TRIM{pair}{bit}" for pair in "NP" for bit in range(4, -1, -1)]
-FAILURES   = ("Error", "error:", "Timestep too small", "simulation(s) aborted",
-              "could not be simulated", "no such vector", "No matching")
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from liptrak.command import SPICE_FAILURES as FAILURES  # noqa: E402,F401
+from liptrak.command import BenchError, ngspice  # noqa: E402
 
 
-class ModelRunError(Exception):
+class ModelRunError(BenchError):
     pass
 
 
@@ -48,23 +50,14 @@ def code_sources(code_n, code_p, vin_v, trim="trim"):
 
 def run(deck, folder, name):
     """Write DECK as NAME.sp in FOLDER, run ngspice, return the log text."""
-    folder = Path(folder).resolve()
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
-    deck_path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log_path), str(deck_path)],
-                            cwd=folder, capture_output=True, text=True)
-    log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    for line in log.splitlines():
-        for failure in FAILURES:
-            if failure in line:
-                raise ModelRunError(f"{name}: ngspice reports '{line.strip()}'")
-    if result.returncode != 0:
-        raise ModelRunError(f"{name}: ngspice exited with {result.returncode}, see {log_path}")
-    if not re.search(r"^@@end\s*$", log, flags=re.MULTILINE):
-        raise ModelRunError(f"{name}: the log ends before the last analysis, see {log_path}")
-    return log
+    try:
+        return ngspice(folder, name, deck)
+    except ModelRunError:
+        raise
+    except BenchError as error:
+        raise ModelRunError(str(error)) from None
 
 
 def control(lines):

@@ -81,7 +81,7 @@ REFERENCE_OPTRAN = "optran 0 0 0 10u 20m 0"
 DRAWN            = ["vosn", "vosp"] + [f"w{pair}{bit}" for pair in "np" for bit in range(trim.BITS)]
 NOMINAL          = {"vosn": 0.0, "vosp": 0.0, "lsb": trim.LSB_V}
 NOMINAL.update({f"w{pair}{bit}": float(2 ** bit) for pair in "np" for bit in range(trim.BITS)})
-LOG_FAILURES     = modelsim.FAILURES + ("No matching",)
+LOG_FAILURES     = modelsim.FAILURES
 ENDED_EARLY      = "the log ends before this draw"
 
 
