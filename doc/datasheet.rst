@@ -29,7 +29,10 @@ about 20 µA of pass current, and the first stage's output is held at its
 regulating level. A start-up or a load release at light load is therefore
 caught without winding up the loop. An inrush clamp senses the pass current
 through a 1:640 replica of the pass device, whose drain is held at the pass
-device's drain, and limits the start-up current to about 50 mA.
+device's drain, and limits the current that charges the output capacitor at
+start-up. The clamp does not bound the supply current, because short peaks
+of pass current well above its level occur at power-up and during slow VIN
+ramps.
 
 The error amplifier with both trim DACs, Rz and Cc is drawn in Magic
 (section 8). The bias block, a beta multiplier with its start-up circuit
@@ -229,18 +232,21 @@ codes are held at 16 and the output carries 1 µF with 20 mΩ ESR.
      - 96.39 µA
      - tt, VREF = VIN − 0.35 V, sample 4
    * - Start-up time
-     - VIN ramp of 1 µs and 1 ms, until VOUT stays within 10 mV of VREF,
-       −40 °C and 125 °C
+     - VIN ramp of 1 µs and 1 ms, counted from the end of the ramp until
+       VOUT stays within 10 mV of VREF, 10 kΩ at VOUT or 0.1 mA at
+       VREF = VIN − 0.35 V during start-up, −40 °C and 125 °C
      - ≤ 1000 µs
      - 387.5 µs
      - ss_cold, 125 °C, 1 µs ramp
    * - Start-up overshoot
-     - every case of the startup bench
+     - every case of the startup bench, 10 kΩ at VOUT or 0.1 mA at
+       VREF = VIN − 0.35 V during start-up
      - ≤ 60 mV
      - 68.61 mV, missed
      - ff_hot, −40 °C, 1 ms ramp, VREF = VIN − 0.35 V
    * - Start-up undershoot
-     - dip below VREF after VOUT first reaches it
+     - dip below VREF after VOUT first reaches it, 10 kΩ at VOUT or 0.1 mA
+       at VREF = VIN − 0.35 V during start-up
      - ≤ 10 mV
      - 8.506 mV
      - tt, −40 °C, 1 µs ramp
@@ -266,10 +272,18 @@ codes are held at 16 and the output carries 1 µF with 20 mΩ ESR.
      - 42.04 dB
      - ss_cold
 
-The start-up overshoot misses its 60 mV budget only at ff_hot, −40 °C with
+The startup bench starts the regulator only with 10 kΩ at VOUT or with a
+resistor that draws 0.1 mA at VREF = VIN − 0.35 V. With these light loads the
+start-up overshoot misses its 60 mV budget only at ff_hot, −40 °C with
 VREF = VIN − 0.35 V. There the comparators act about 1 µs after VOUT passes
 VREF while the output rises by up to 50 mV/µs (Design notes, section 2.7).
-Every other start-up case stays within 59.4 mV.
+Every other case of the bench stays within 59.4 mV.
+
+With 20 mA drawn during start-up the undershoot fails its 10 mV budget, and
+the overshoot fails its 60 mV budget at tt as well, because the comparators
+and the GATE hold relax against the load before the loop settles. Each trip
+cuts the pass device while the load discharges the output capacitor, and
+each release lets the inrush clamp drive the pass device hard again.
 
 4. Typical curves
 =================
@@ -496,32 +510,53 @@ can lose a third of its value to tolerance and DC bias, so the phase and
 gain margins are also held at 0.7 µF and 1.5 µF. Their worst values are
 49.38° and 10.33 dB (section 3).
 
-The range of output capacitance and ESR over which the loop keeps at least
-45° of phase margin and 6 dB of gain margin, at every load from 0.1 mA to
-20 mA and VREF of 0.4 V, 1.5 V and VIN − 0.35 V, was found by a sweep of
-the model (``make cout-range``, tt, records section 3) and its edges checked
-on the transistors (``make cout-check``). It is given below.
+The transistors' margins at 0.47 µF and 2.2 µF are given below. Each
+figure comes from ``make cout-check`` (loop bench at tt with the extracted
+core, records section 3) at the load and VREF where a sweep of the model
+(``make cout-range``) had found its margin worst, not at every load and
+VREF.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 50
+   :widths: 20 15 29 18 18
 
-   * - ESR
-     - Capacitance
-     - Limit missed outside the range
-   * - 1 mΩ to 470 mΩ
-     - 0.47 µF to 2.2 µF
-     - below, the phase and gain margins at 20 mA; above, the phase margin
-       at 0.1 mA
-   * - 1 Ω
-     - none
-     - phase margin
+   * - Capacitance
+     - ESR
+     - Condition
+     - Phase margin
+     - Gain margin
+   * - 0.47 µF
+     - 20 mΩ
+     - 20 mA, VREF 0.4 V
+     - 54.7°
+     - 7.14 dB
+   * - 2.2 µF
+     - 20 mΩ
+     - 0.1 mA, VREF 2.95 V
+     - 50.3°
+     - 66.7 dB
+   * - 2.2 µF
+     - 20 mΩ
+     - 20 mA, VREF 0.4 V
+     - 83.9°
+     - 22.8 dB
+   * - 2.2 µF
+     - 470 mΩ
+     - 0.1 mA, VREF 2.95 V
+     - 50.8°
+     - 50.1 dB
+   * - 2.2 µF
+     - 470 mΩ
+     - 20 mA, VREF 0.4 V
+     - 60.4°
+     - 9.11 dB
 
-At the edges the transistors keep 54.7° and 7.14 dB (0.47 µF, 20 mΩ),
-50.3° (2.2 µF, 20 mΩ) and 50.8° and 9.11 dB (2.2 µF, 470 mΩ), from the loop
-bench at tt with the extracted core. The range was swept at tt only; at
-the corners the margins with 0.7 µF and 1.5 µF are held by the rows of
-section 3.
+The loop therefore holds at 0.47 µF and 2.2 µF with 20 mΩ of ESR, and at
+2.2 µF with 470 mΩ, at these points. At 0.47 µF with 470 mΩ of ESR the
+phase margin fails 45° at 20 mA, VREF 0.4 V, tt. The model's sweep does not
+decide that corner, and no range of ESR is taken from it. Every point above
+is at tt. At the corners of the specification the margins with 0.7 µF and
+1.5 µF at 20 mΩ are held by the rows of section 3.
 
 7. Behavioural model
 ====================

@@ -266,3 +266,10 @@ signoff/liptrak.toml on the schematic.
      - MKC pulls IBN3 to one pfet threshold until BRDY; the pulse at BRDY
        is the inrush loop's response time and stays
      - startup bench, every corner; no row sees a pulse this short
+   * - R30
+     - 20 mA drawn during start-up: comparators and GATE hold relax against
+       the load, failing the undershoot and overshoot budgets
+     - minor
+     - none, no specification row is missed; the datasheet names the
+       start-up loads
+     - no bench starts heavily loaded

@@ -160,7 +160,8 @@ given below for each load, with the lowest crossover.
 ``make cout-range`` sweeps the model's output capacitor over 13 values from
 0.1 µF to 10 µF and its ESR over 10 values from 1 mΩ to 1 Ω, each at the
 18 conditions of section 2, and keeps the points where every condition
-holds 45° and 6 dB. The range that holds is given below for each ESR.
+holds 45° and 6 dB in the model. The model's range is given below for each
+ESR.
 
 The edges are interpolated in log Cout between the last held and the first
 failing grid point. Below the range the phase margin at 20 mA and the gain
@@ -228,7 +229,7 @@ point holds.
      -
 
 The model's gain margin above about 2 MHz comes from a fit that ends at
-2 MHz, so the range's edges were checked on the transistors with
+2 MHz, so three corners of the range were checked on the transistors with
 ``make cout-check``, at the condition where the model's margin is worst.
 The transistors' figures below come from the loop bench at tt with the
 extracted core.
@@ -301,8 +302,10 @@ extracted core.
      - 60.4°
      - 9.11 dB
 
-The transistors hold 45° and 6 dB at every point checked. At 2.2 µF with
-470 mΩ the model's gain margin is 69.9 dB against the transistors' 9.1 dB,
-because the ESR zero moves the phase crossing above the model's fitted
-band; the range's high-ESR edge therefore rests on the transistors' check,
-not on the model.
+The transistors hold 45° and 6 dB at every point in the table. At 2.2 µF
+with 470 mΩ the model's gain margin is 69.9 dB against the transistors'
+9.1 dB, because the ESR zero moves the phase crossing above the model's
+fitted band. At 0.47 µF with 470 mΩ, which the model holds, the
+transistors fail the 45° phase margin at 20 mA, VREF 0.4 V, tt. The
+model's range therefore does not stand for the part at high ESR, where
+only the points of the table above apply.

@@ -21,7 +21,10 @@ VOUT down, GATE is lifted to a hold at about 20 µA of pass current, and the
 first stage's output is held at its regulating level, so a start-up or a
 load release at light load is caught without winding the loop up. An inrush
 clamp from a 1:640 replica of the pass device, whose drain is held at the
-pass device's drain, limits the start-up current to about 50 mA.
+pass device's drain, limits the current that charges the output capacitor
+at start-up. It does not bound the supply current, because short peaks of
+pass current well above the clamp's level occur at power-up and during slow
+VIN ramps.
 
 The error amplifier with both trim DACs, Rz and Cc is drawn in Magic by a
 short Tcl script (`layout/`) from the kit's device generators; it passes the
@@ -84,7 +87,7 @@ over all runs of a row is given, with the run that made it.
 | Ground current at 0.1 mA load | at most 150 uA | 89.62 uA | tt iload=0.0001 vref=vdd-0.35 | met, extracted core |
 | Whole regulator in transient, centre trim code, typical | at most 4 mV | 0.364 mV | tt | met, extracted core |
 | Whole regulator in transient, centre trim code | at most 10 mV | 0.418 mV | ff_hot | met, extracted core |
-| Start-up from a VIN ramp until the output stays within 10 mV of Vref | at most 1000 us | 387.5 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
+| Start-up from a VIN ramp until the output stays within 10 mV of Vref, counted from the end of the ramp, with 10 kΩ at VOUT or 0.1 mA at Vref | at most 1000 us | 387.5 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
 | Model unity-gain crossover at 20 mA against the transistors | at most 20 % | 7.226 % | tt | met, model against extracted core |
 | Tracking error after trim, tight goal (stretch) | at most 2 mV | 1.725 mV | ff_hot temp=125 sample 6 | met, extracted core |
 | PSRR at 100 kHz, 20 mA, from the model (stretch) | at least 25 dB | 42.04 dB | ss_cold | met, model |
@@ -97,8 +100,8 @@ The project's own rows are listed below, from the same run.
 | Phase margin with 0.7 uF and 1.5 uF at the output | at least 45 deg | 49.38 deg | ff_hot cout=1.5u iload=0.0001 temp=125 vref=vdd-0.35 | met, extracted core |
 | Gain margin with 0.7 uF and 1.5 uF at the output | at least 6 dB | 10.33 dB | ss_cold cout=0.7u iload=0.02 temp=-40 vref=0.4 | met, extracted core |
 | Ground current at 0.1 mA load, mismatch samples | at most 150 uA | 96.39 uA | tt iload=0.0001 vref=vdd-0.35 sample 4 | met, extracted core |
-| Overshoot above Vref during start-up, every case of the bench | at most 60 mV | 68.61 mV | ff_hot temp=-40 tramp=0.001 | missed, extracted core, after three recorded attempts, in `signoff/pending` |
-| Dip below Vref after the output first reaches it at start-up | at most 10 mV | 8.506 mV | tt temp=-40 tramp=1e-06 | met, extracted core |
+| Overshoot above Vref during start-up, every case of the bench, with 10 kΩ at VOUT or 0.1 mA at Vref during start-up | at most 60 mV | 68.61 mV | ff_hot temp=-40 tramp=0.001 | missed, extracted core, after three recorded attempts, in `signoff/pending` |
+| Dip below Vref after the output first reaches it at start-up, with 10 kΩ at VOUT or 0.1 mA at Vref during start-up | at most 10 mV | 8.506 mV | tt temp=-40 tramp=1e-06 | met, extracted core |
 | Phase margin at 20 mA from the model fitted at the run's corner | at least 45 deg | 77.78 deg | ss_cold | met, model |
 | PSRR at 10 kHz, 20 mA, from the model fitted at the run's corner | at least 40 dB | 47.28 dB | ff_hot | met, model |
 | Drawn error amplifier's DC gain from FB to GATE (`liptrak_core.toml`) | at least 80 dB | 84.26 dB | ff_hot iload=0.0001 vref=vdd-0.35 | met, held open by signoff |
@@ -115,6 +118,13 @@ the pass device around it stay schematic, and the start-up overshoot misses
 its 60 mV budget at ff_hot, -40 C with VREF = VIN - 0.35 V (design notes,
 section 2.7), after three recorded attempts. Each open item stands in
 `signoff/pending`.
+
+The startup bench starts the regulator only with 10 kΩ at VOUT or with a
+resistor that draws 0.1 mA at VREF, so the figures of both start-up rows
+above apply to these light loads alone. With 20 mA drawn during start-up
+the undershoot fails its 10 mV budget, and the overshoot fails its 60 mV
+budget at tt as well, because the comparators and the GATE hold relax
+against the load before the loop settles.
 
 ## 3 Pins
 
