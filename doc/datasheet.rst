@@ -233,8 +233,9 @@ codes are held at 16 and the output carries 1 µF with 20 mΩ ESR.
      - tt, VREF = VIN − 0.35 V, sample 4
    * - Start-up time
      - VIN ramp of 1 µs and 1 ms, counted from the end of the ramp until
-       VOUT stays within 10 mV of VREF, 10 kΩ at VOUT or 0.1 mA at
-       VREF = VIN − 0.35 V during start-up, −40 °C and 125 °C
+       VOUT stays within 10 mV of VREF, and a VREF step from 0.4 V to
+       1.6 V once VIN is up, counted from the step, 10 kΩ at VOUT or
+       0.1 mA at VREF = VIN − 0.35 V during start-up, −40 °C and 125 °C
      - ≤ 1000 µs
      - 387.5 µs
      - ss_cold, 125 °C, 1 µs ramp

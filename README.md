@@ -87,7 +87,7 @@ over all runs of a row is given, with the run that made it.
 | Ground current at 0.1 mA load | at most 150 uA | 89.62 uA | tt iload=0.0001 vref=vdd-0.35 | met, extracted core |
 | Whole regulator in transient, centre trim code, typical | at most 4 mV | 0.364 mV | tt | met, extracted core |
 | Whole regulator in transient, centre trim code | at most 10 mV | 0.418 mV | ff_hot | met, extracted core |
-| Start-up from a VIN ramp until the output stays within 10 mV of Vref, counted from the end of the ramp, with 10 kΩ at VOUT or 0.1 mA at Vref | at most 1000 us | 387.5 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
+| Start-up from a VIN ramp until the output stays within 10 mV of Vref, counted from the end of the ramp (from the step for a Vref step of 0.4 V to 1.6 V once VIN is up), with 10 kΩ at VOUT or 0.1 mA at Vref | at most 1000 us | 387.5 us | ss_cold temp=125 tramp=1e-06 | met, extracted core |
 | Model unity-gain crossover at 20 mA against the transistors | at most 20 % | 7.226 % | tt | met, model against extracted core |
 | Tracking error after trim, tight goal (stretch) | at most 2 mV | 1.725 mV | ff_hot temp=125 sample 6 | met, extracted core |
 | PSRR at 100 kHz, 20 mA, from the model (stretch) | at least 25 dB | 42.04 dB | ss_cold | met, model |
